@@ -1,0 +1,1 @@
+"""Lumora: multi-supply standard cells for IHP SG13G2."""
