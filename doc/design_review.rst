@@ -1,0 +1,166 @@
+Design review
+=============
+
+This table holds the failing cases found in the plan of the library and the
+wake-up block, with the fix each one got and the test or run that covers it.
+Cases 1 to 11 come from the design review, and cases 12 to 15 from a second
+reading of the plan, in which nothing was simulated, so their severities are our
+own estimate. Where a part is not built yet, the cover column says open and names
+what will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 32 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - pdngen places only switch cells that span two rows (PDN-0223), so a
+       3.78 um LUHDR_X4 is never inserted and VVDD has no source.
+     - high
+     - Our own OpenROAD script places the headers as fixed instances under the
+       TVDD straps of every SW row, and pdngen builds only the rails and straps.
+     - Open, the routed block through signoff's routed check.
+   * - 2
+     - An island with its bottom at 0.31 um is 0.16 um from the substrate tie of
+       the flipped cell below (NW.f, 0.24 um). With its sides at 2.03 um it comes
+       closer than 1.80 um (NW.b1) to a kit cell whose well reaches 0.30 um past
+       its side.
+     - high
+     - The island bottom is at y 0.39 um or above, its sides at least 2.10 um
+       from the cell edge, and its fingers at most 0.58 um. sg13g2_o21ai_1,
+       sg13g2_nor2b_1, sg13g2_dlhq_1 and sg13g2_slgcp_1 are in the abutment
+       list.
+     - The four kit cells are in the abutment list, which LUSHRCC_X1 and
+       LUISOLO_X1 pass. Open for the islands, to be covered by a template DRC
+       test of the island and the abutment check of LUHDR_X4 and LURDFF_X1.
+   * - 3
+     - Two island cells that share a VSS rail face each other 0.78 um apart. The
+       abutment array takes their TVDD pins as two nets and asks for 1.80 um
+       (NW.b1), although the block's TVDD straps make them one net and NW.b
+       (0.62 um) holds.
+     - high
+     - TVDD is declared ``joined`` in the abutment array. If the check still
+       sees two nets, the pair becomes a 'tool:' row and our own two-cell DRC
+       with the TVDD pins strapped stands in.
+     - Open, the abutment check of LUHDR_X4 and LURDFF_X1, or the two-cell DRC
+       test.
+   * - 4
+     - Within 50 um2 the header drops 52.7 mV at 150 uA at ss against a 54 mV
+       limit before any wiring, and 5.9 % at the 180 uA that the same load draws
+       at ss.
+     - medium
+     - One rating of 150 uA at every corner, an area limit of 60 um2, the bench
+       run with "rc" parasitics, and the header count set from the SW domain's
+       current at ss.
+     - Open, the header_x4 bench (``header_drop``) and the goal
+       ``LUHDR_X4.area_um2``.
+   * - 5
+     - The SW clock was a free-running port and a controller step lasts
+       30.5 us, so at 10 MHz about 310 rising edges fall inside one RESTORE
+       pulse and SAVE can sample a changing slave.
+     - high
+     - A sg13g2_lgcp_1 in AON_H gates the SW clock, enabled by the controller
+       through a shifter. The clock is stopped before SAVE and started again
+       only after ISO_N rises.
+     - Open, the block's sequence simulation with a free-running port clock.
+   * - 6
+     - A shifter's VDDL pin in an AON_H row and a header's TVDD pin in the SW
+       row that shares its VSS rail meet end to end on one Metal2 track. DRC
+       sees one shape, and only the routed LVS fails, for some placements.
+     - medium
+     - Every second-supply Metal2 pin stops 0.105 um inside the top and bottom
+       edges. This is drawn in the row template (lumora/template.py).
+     - Open, a stacked-cell DRC and LVS test and the routed block's LVS.
+   * - 7
+     - At the RCC's device sizes the DCVS baseline stays stuck at vddl 0.6 V
+       (tt) and 0.54 V (ss), while signoff's logic check drives A at the
+       corner's vddl.
+     - high
+     - The DCVS and current-mirror baselines get their own sign-off
+       configuration at vddl 1.0 V with that reason written in it. In the block
+       they carry spare crossings from a 1.2 V source.
+     - Open, the baselines' sign-off configuration and the shifter study.
+   * - 8
+     - The corners pair slow only with hot. The RCC's minimum VDDL is worst at
+       ss -40 C (0.44 V against 0.23 V at ss 125 C), and a header leaks most at
+       tt and ff 125 C, not at ss.
+     - medium
+     - The minimum-VDDL row is also held from -40 C to 125 C at each corner
+       (signoff's ``at``), and the leakage rows are taken at 125 C at every
+       corner. The ff corner will bring its own rows.
+     - Open, the rows ``rcc_min_vddl_temp``, ``header_leak``,
+       ``retention_leak`` and ``clamp_current``.
+   * - 9
+     - The kit's sg13g2.map lists only the metals, vias and a few markers, so
+       front-end layers such as NWell and Activ cannot be taken from it.
+     - medium
+     - Layers are read by name from the kit's sg13g2.lyp, and a layer missing
+       there is an error at import.
+     - The layer reader test on a copy of sg13g2.lyp lacking NWell.
+   * - 10
+     - A 5 x 5 constraint table bisected point by point costs LURDFF_X1 about
+       1,630 runs a corner (13.6 min on 2 cores), and 19 kit cell types in
+       AON_L would add about 26 min to a CI run that must end within 60 min.
+     - high
+     - 3 x 3 constraint tables with several flop copies in one deck, at most
+       eight kit cell types in AON_L, and stage budgets set from a measured CI
+       run with 10 min to spare.
+     - Open, the measured CI stage times and the run counts per corner.
+   * - 11
+     - An area limit of 78.9 um2 leaves 14.4 um of width for the flop once the
+       island zone has taken 6.2 um, against 13.92 um for the kit's hand-packed
+       sg13g2_dfrbp_1, so one site is left for the retention logic.
+     - medium
+     - The area limit is 100 um2.
+     - Open, the goal ``LURDFF_X1.area_um2``.
+   * - 12
+     - The retention bench can pass a flop whose SAVE or RESTORE writes only one
+       of the two values. Without mismatch the slave and the balloon always power
+       up in the same state, so a RESTORE too weak to write a 0 at ss still gives
+       ``lost_values`` = 0, while on silicon some slaves wake at 1.
+     - high
+     - Not built yet. When built, the retention bench must save the complement
+       of each tested value into the balloon before the tested SAVE. After
+       power-up it must clock the complement into the flop and return CLK low
+       before the RESTORE pulse, and every wrong result counts in
+       ``lost_values``.
+     - Open, the retention_x1 bench (``retention_kept``). The case stands on
+       the pending list.
+   * - 13
+     - The sequence simulation keeps the kit cells of SW rows powered in sleep,
+       because only our cells have supply-aware models and signoff takes every
+       supply as on. A kit buffer in an SW row on SAVE or SLEEP stops driving
+       once VVDD falls, yet simulation, DRC and LVS all pass.
+     - high
+     - Not built yet. When built, the sequence simulation must give every kit
+       cell the supply of its row in the routed block. While VVDD is off, every
+       SW kit cell drives X and its flops lose their state.
+     - Open, the block's sequence simulation. The case stands on the pending
+       list.
+   * - 14
+     - The event counter in SW is built from kit flops without a balloon, so it
+       loses its state in sleep and nothing sets it on waking. It counts on from
+       a random value, which the opened clamps pass to AON_L.
+     - medium
+     - Not built yet. When built, the controller must pulse RESET_B low for one
+       cycle once VVDD is up and before the RESTORE pulse. RESET_B must never
+       change the balloon, so that RESTORE still returns the saved values.
+     - Open, the block's sequence simulation and the retention bench with a
+       RESET_B pulse ahead of RESTORE. The case stands on the pending list.
+   * - 15
+     - The SW clock enable goes from the 32 kHz controller through a shifter
+       straight into sg13g2_lgcp_1, which is clocked by the unrelated port
+       clock. Its latch can close on an intermediate level and give a short or
+       late pulse, so some SW flops take new data, others keep the old, and
+       SAVE stores the mixed state while STA sees only a budgeted port delay.
+     - high
+     - Not built yet. When built, the enable must pass a two-flop synchroniser
+       in AON_H, clocked by the port clock and reset to clock off, between its
+       shifter and sg13g2_lgcp_1.
+     - Open, a netlist check that the enable passes two port-clock flops in
+       AON_H, and the block's sequence simulation. The case stands on the
+       pending list.

@@ -1,0 +1,80 @@
+"""Row template on the kit's CoreSite: rails, ties, wells, implants and the second-supply pin."""
+
+from lumora.primitives import CONT, M1_END, M2_WIDTH, Drawing, nm
+
+SITE = 480
+HEIGHT = 3780
+RAIL_HALF = 220
+TIE_HALF = 150
+TIE_PSD_HALF = 180
+WELL_TIE = (3630, 3930)
+NWELL_Y = (1750, 4170)
+NWELL_OVERHANG = 240
+PSD_OVERHANG = 70
+PMOS_PSD_Y = (1760, 3600)
+SUPPLY_PIN_INSET = 105
+
+# Bands in which the generators place devices: the NMOS band keeps pSD.j from the
+# substrate tie implant and NW.d from the well, the PMOS band keeps NW.c and pSD.i.
+NMOS_BAND = (480, 1440)
+PMOS_BAND = (2060, 3300)
+
+
+def track(index):
+    """x of a vertical Metal2 track inside the cell."""
+    return index * SITE
+
+
+class RowCell(Drawing):
+    """A row cell of whole sites with the kit's rails, ties, well and implants."""
+
+    def __init__(self, name, sites, vdd="VDD", well_tie=True):
+        super().__init__(name)
+        self.sites = sites
+        self.width = sites * SITE
+        self.vdd = vdd
+        self.rect("prBoundary.boundary", 0, 0, self.width, HEIGHT)
+        self.rails()
+        self.substrate_tie()
+        if well_tie:
+            self.well_tie()
+        self.rect("NWell.drawing", -NWELL_OVERHANG, NWELL_Y[0], self.width + NWELL_OVERHANG, NWELL_Y[1])
+        self.rect("pSD.drawing", -PSD_OVERHANG, PMOS_PSD_Y[0], self.width + PSD_OVERHANG, PMOS_PSD_Y[1])
+
+    def rails(self):
+        self.pin("Metal1", "VSS", 0, -RAIL_HALF, self.width, RAIL_HALF, label_at=(self.width // 2, 0))
+        self.pin("Metal1", self.vdd, 0, HEIGHT - RAIL_HALF, self.width, HEIGHT + RAIL_HALF,
+                 label_at=(self.width // 2, HEIGHT))
+
+    def tie_contacts(self, y):
+        for index in range(self.sites):
+            self.contact(index * SITE + SITE // 2, y)
+
+    def substrate_tie(self):
+        self.rect("Activ.drawing", 0, -TIE_HALF, self.width, TIE_HALF)
+        self.rect("pSD.drawing", -PSD_OVERHANG, -TIE_PSD_HALF, self.width + PSD_OVERHANG, TIE_PSD_HALF)
+        self.tie_contacts(0)
+
+    def well_tie(self):
+        self.rect("Activ.drawing", 0, WELL_TIE[0], self.width, WELL_TIE[1])
+        self.tie_contacts((WELL_TIE[0] + WELL_TIE[1]) // 2)
+
+    def to_rail(self, x, y, rail):
+        """Metal1 from a contact column at x (top or bottom end y) to a rail."""
+        half = CONT // 2
+        if rail == "VSS":
+            self.metal1(x - half, 0, x + half, y)
+        else:
+            self.metal1(x - half, y, x + half, HEIGHT)
+
+    def supply_pin(self, name, index):
+        """Second supply on a vertical Metal2 track, stopping short of both cell edges."""
+        x = track(index)
+        if not 0 < x < self.width:
+            raise ValueError(f"{self.cell.name}: Metal2 track {index} is not inside the cell")
+        half = M2_WIDTH // 2
+        self.pin("Metal2", name, x - half, SUPPLY_PIN_INSET, x + half, HEIGHT - SUPPLY_PIN_INSET)
+        return x
+
+
+__all__ = ["RowCell", "track", "SITE", "HEIGHT", "NMOS_BAND", "PMOS_BAND", "M1_END", "nm"]
