@@ -93,7 +93,7 @@ class Drawing:
         half = VIA1 // 2
         self.via1(x, y)
         self.metal1(x - half - nm(rule("V1.c")), y - half - VIA1_IN_M1, x + half + nm(rule("V1.c")), y + half + VIA1_IN_M1)
-        side = max(nm(0.005), (M2_WIDTH - VIA1) // 2)
+        side = max(nm(rule("M2.c")), (M2_WIDTH - VIA1) // 2)
         self.rect("Metal2.drawing", x - half - side, y - half - VIA1_IN_M2, x + half + side, y + half + VIA1_IN_M2)
 
     def pin(self, metal, text, x0, y0, x1, y1, label_at=None):

@@ -24,6 +24,9 @@ PAD = 300
 Y_TRACK, A_TRACK, VDDL_TRACK = 2, 6, 9
 Y_VIA = 1150
 
+# Half width of Metal1 that takes a Via1 with its endcap (V1.a, V1.c1)
+VIA_LANDING = 145
+
 
 def widths(sizes, *devices):
     """One width in nm for devices that share a diffusion strip."""
@@ -127,7 +130,7 @@ def build(name, sizes):
     cell.contact(a_x, a_contact)
     source = mn2.contacts["A"]
     low_metal = (a_contact - CONT // 2, a_contact - CONT // 2 + 210)
-    cell.pin("Metal1", "A", a_x - CONT // 2 - M1_END, low_metal[0], source + CONT // 2, low_metal[1], label_at=(a_x, sum(low_metal) // 2))
+    cell.pin("Metal1", "A", a_x - VIA_LANDING, low_metal[0], source + CONT // 2, low_metal[1], label_at=(a_x, sum(low_metal) // 2))
     metal1_column(cell, source, low_metal[0], n_top[mn2])
 
     # VDDL: Mn2's gate under the row and under the Q2 strap to a pad on the supply track

@@ -1,0 +1,42 @@
+# Lumora: build the cells' views into build/, test them, sign them off.
+# The kit is found through PDK_ROOT.
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CELLS := LUSHRCC_X1 LUISOLO_X1
+
+.PHONY: all views test unit signoff lock clean update-views
+
+all: views
+
+$(VENV)/ready: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Layouts and LEF of every drawn cell
+views: $(VENV)/ready
+	$(PYTHON) -m lumora.library $(CELLS) --out build
+
+# Unit tests, rule-pair DRC included, then the whole sign-off on a fresh build
+test: views unit signoff
+
+unit: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	signoff run signoff/lumora.toml
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build/gds build/lef build/signoff
+
+# Refresh the committed LEF views from a build; sign-off compares the two
+update-views: views
+	mkdir -p views/lef
+	cp build/lef/*.lef views/lef/

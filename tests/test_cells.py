@@ -1,0 +1,111 @@
+import re
+
+import gdstk
+import pytest
+
+from lumora import library
+from lumora.layers import layer
+from lumora.template import HEIGHT, SITE
+
+UM = 1000
+
+
+def devices(name):
+    """{device: (model, width in nm)} and the port list of a cell's CDL."""
+    text = (library.CELLS / f"{name}.cdl").read_text()
+    ports = re.search(rf"^\.SUBCKT {name} (.+)$", text, re.M).group(1).split()
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("M"):
+            fields = line.split()
+            width = re.search(r"\bw=([\d.]+)n\b", line).group(1)
+            found[fields[0][1:]] = (fields[5], round(float(width)))
+    return found, ports
+
+
+def shapes(cell, name):
+    number, datatype = layer(name)
+    return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
+
+
+@pytest.mark.parametrize("name", list(library.catalogue()))
+def test_schematic_follows_sizing_table(name):
+    found, ports = devices(name)
+    sizes = library.sizes(name)
+    assert set(found) == set(sizes)
+    for device, width in sizes.items():
+        assert found[device][1] == round(width * UM), device
+
+
+@pytest.mark.parametrize("name", list(library.catalogue()))
+def test_schematic_ports_are_the_pins(name):
+    assert set(devices(name)[1]) == set(library.pins(name))
+
+
+def test_shifter_has_ten_devices_and_mn2_source_driven():
+    found, _ = devices("LUSHRCC_X1")
+    assert len(found) == 10
+    line = next(line for line in (library.CELLS / "LUSHRCC_X1.cdl").read_text().splitlines()
+                if line.startswith("MMn2 "))
+    assert line.split()[1:4] == ["Q2", "VDDL", "A"]
+
+
+@pytest.mark.parametrize("name", list(library.catalogue()))
+def test_row_template(name):
+    cell = library.generate(name)
+    boundary = shapes(cell, "prBoundary.boundary")
+    assert len(boundary) == 1
+    (x0, y0), (x1, y1) = boundary[0]
+    assert (x0, y0) == (0, 0) and y1 == pytest.approx(HEIGHT / UM)
+    width = x1
+    assert round(width * UM) % SITE == 0
+    rails = sorted(box for box in shapes(cell, "Metal1.pin") if box[1][0] - box[0][0] == pytest.approx(width))
+    assert [(round(b[0][1], 3), round(b[1][1], 3)) for b in rails] == [(-0.22, 0.22), (3.56, 4.0)]
+    wells = shapes(cell, "NWell.drawing")
+    assert [(round(w[0][0], 3), round(w[0][1], 3), round(w[1][0], 3), round(w[1][1], 3)) for w in wells] == \
+        [(-0.24, 1.75, round(width + 0.24, 3), 4.17)]
+
+
+def test_second_supply_pin_stops_inside_the_cell():
+    cell = library.generate("LUSHRCC_X1")
+    pins = shapes(cell, "Metal2.pin")
+    assert len(pins) == 1
+    (x0, y0), (x1, y1) = pins[0]
+    assert round(y0, 3) == 0.105 and round(y1, 3) == round(HEIGHT / UM - 0.105, 3)
+    assert round((x0 + x1) / 2 * UM) % SITE == 0
+    labels = [label.text for label in cell.labels if (label.layer, label.texttype) == layer("Metal2.text")]
+    assert labels == ["VDDL"]
+
+
+@pytest.mark.parametrize("name, pins", [("LUSHRCC_X1", {"A", "Y"}), ("LUISOLO_X1", {"A", "ISO_N", "Y"})])
+def test_signal_pins_reach_a_metal2_track(name, pins):
+    cell = library.generate(name)
+    number, datatype = layer("Metal1.text")
+    found = {}
+    for label in cell.labels:
+        if (label.layer, label.texttype) == (number, datatype) and label.text in pins:
+            found[label.text] = label.origin
+    assert set(found) == pins
+    boxes = shapes(cell, "Metal1.pin")
+    half, side, end = 0.095, 0.01, 0.05
+
+    def lands(box, x, y, x_margin, y_margin):
+        return (box[0][0] <= x - half - x_margin + 1e-9 and box[1][0] >= x + half + x_margin - 1e-9
+                and box[0][1] <= y - half - y_margin + 1e-9 and box[1][1] >= y + half + y_margin - 1e-9)
+
+    for pin, (x, y) in found.items():
+        track = round(x * UM / SITE) * SITE / UM
+        assert any(lands(box, track, y, side, end) or lands(box, track, y, end, side) for box in boxes), pin
+
+
+def test_strip_widths_must_agree():
+    sizes = dict(library.sizes("LUSHRCC_X1"))
+    sizes["Mp5"] = 0.35
+    from lumora.cells import shifter
+    with pytest.raises(ValueError, match="one width"):
+        shifter.build("LUSHRCC_X1", sizes)
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(KeyError):
+        library.sizes("nokit_inv_1")

@@ -1,0 +1,58 @@
+# Lumora
+
+Lumora is a small library of multi-supply standard cells for the IHP SG13G2 kit:
+level shifters, header switches, retention flops and isolation cells that sit in
+rows beside the kit's sg13g2_stdcell cells. Each cell is a hand-written CDL
+schematic, a sizing table, a few lines of pin data and a layout generator. The
+layout (GDS) and the LEF abstract are written from those sources, and the
+machine's `signoff` command judges them.
+
+## Setting up a fresh machine
+
+Two commands, from the repository's root:
+
+    make          # builds every cell's layout and LEF into build/
+    make test     # unit tests, the rule-pair DRC, then the whole sign-off
+
+`make` creates a Python environment in build/venv from requirements.txt
+(gdstk, numpy, klayout, pytest, all taken by these names from PyPI) with the
+system's python3, which needs Debian's python3-venv. The kit is found through
+`PDK_ROOT`, which defaults to the machine's kit folder.
+
+The project needs these tools of the machine, and installs none of them:
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, abutment, models, specification, faults |
+| KLayout and the kit's run_drc.py, run by `$PYTHON_EXE` | the rule-pair DRC test of the rule table |
+| Magic, Netgen, ngspice | called by `signoff` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/lumora.toml` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in
+signoff/pending with its reason, and the list must be empty before a release.
+
+## Cells
+
+| cell | function | supplies | area | state |
+|---|---|---|---|---|
+| LUSHRCC_X1 | Y = A, from VDDL to VDD | VDD rail, VDDL Metal2 pin, VSS | 18.144 um2 | drawn checks pass |
+| LUISOLO_X1 | Y = A & ISO_N, clamps low | VDD rail, VSS | 9.072 um2 | drawn checks pass |
+| LUHDR_X4 | VDD = TVDD while SLEEP is low | TVDD pin, VDD rail, VSS | | not drawn |
+| LURDFF_X1 | D flop with SAVE and RESTORE | VDD rail, TVDD pin, VSS | | not drawn |
+
+The areas are those of `signoff run signoff/lumora.toml` on the current sources.
+
+## Where things are
+
+| path | content |
+|---|---|
+| lumora/layers.py | kit layers read by name from sg13g2.lyp |
+| lumora/rules.py, lumora/rulepairs.py | rule table and its pair test against the kit's DRC deck |
+| lumora/primitives.py, lumora/template.py | MOS strips, contacts, vias, pins; the row template |
+| lumora/cells/ | one layout generator per family |
+| lumora/lef.py, lumora/library.py | LEF writer; the build of every cell's views |
+| cells/ | CDL schematics, sizes.toml, cells.toml (pins) |
+| views/lef/ | committed LEF views, refreshed by `make update-views` |
+| signoff/ | sign-off configuration, the locked specification and the pending list |
+| tests/ | unit tests; cases/ holds inputs we wrote, faults/ the planted faults |
+| doc/ | design review table |
