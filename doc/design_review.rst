@@ -1,12 +1,12 @@
 Design review
 =============
 
-This table holds the failing cases found in the plan of the library and the
-wake-up block, with the fix each one got and the test or run that covers it.
+This table holds the failing cases found in the architecture of the library and
+the wake-up block, with the fix each one got and the test or run that covers it.
 Cases 1 to 11 come from the design review, and cases 12 to 15 from a second
-reading of the plan, in which nothing was simulated, so their severities are our
-own estimate. Where a part is not built yet, the cover column says open and names
-what will cover it.
+reading of the architecture, in which nothing was simulated, so their severities
+are our own estimate. Where a part is not built yet, the cover column says open
+and names what will cover it.
 
 .. list-table::
    :header-rows: 1
