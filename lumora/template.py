@@ -19,6 +19,12 @@ SUPPLY_PIN_INSET = 105
 NMOS_BAND = (480, 1440)
 PMOS_BAND = (2060, 3300)
 
+# Legal zone of a TVDD NWell island: NW.f to the substrate ties at the VSS edge,
+# NW.b1 to the next row's well and to a neighbour's well 0.30 um past its side.
+ISLAND_Y = (390, 1590)
+ISLAND_SIDE = 2100
+ISLAND_TIE_IN = 240
+
 
 def track(index):
     """x of a vertical Metal2 track inside the cell."""
@@ -28,7 +34,7 @@ def track(index):
 class RowCell(Drawing):
     """A row cell of whole sites with the kit's rails, ties, well and implants."""
 
-    def __init__(self, name, sites, vdd="VDD", well_tie=True):
+    def __init__(self, name, sites, vdd="VDD", vdd_well=True):
         super().__init__(name)
         self.sites = sites
         self.width = sites * SITE
@@ -36,10 +42,10 @@ class RowCell(Drawing):
         self.rect("prBoundary.boundary", 0, 0, self.width, HEIGHT)
         self.rails()
         self.substrate_tie()
-        if well_tie:
+        if vdd_well:
             self.well_tie()
-        self.rect("NWell.drawing", -NWELL_OVERHANG, NWELL_Y[0], self.width + NWELL_OVERHANG, NWELL_Y[1])
-        self.rect("pSD.drawing", -PSD_OVERHANG, PMOS_PSD_Y[0], self.width + PSD_OVERHANG, PMOS_PSD_Y[1])
+            self.rect("NWell.drawing", -NWELL_OVERHANG, NWELL_Y[0], self.width + NWELL_OVERHANG, NWELL_Y[1])
+            self.rect("pSD.drawing", -PSD_OVERHANG, PMOS_PSD_Y[0], self.width + PSD_OVERHANG, PMOS_PSD_Y[1])
 
     def rails(self):
         self.pin("Metal1", "VSS", 0, -RAIL_HALF, self.width, RAIL_HALF, label_at=(self.width // 2, 0))
@@ -66,6 +72,22 @@ class RowCell(Drawing):
             self.metal1(x - half, 0, x + half, y)
         else:
             self.metal1(x - half, y, x + half, HEIGHT)
+
+    def island(self, x0, x1, tie_width=300):
+        """TVDD NWell island from x0 to x1 with its N+ tie at the left end.
+
+        Returns the tie's contact (x, y). The cell must have no VDD well, because
+        a VDD well above the island would sit closer than NW.b1 allows.
+        """
+        if x0 < ISLAND_SIDE or x1 > self.width - ISLAND_SIDE:
+            raise ValueError(f"{self.cell.name}: an island must stay {ISLAND_SIDE} nm inside both cell sides")
+        low, high = ISLAND_Y
+        self.rect("NWell.drawing", x0, low, x1, high)
+        tie = (low + ISLAND_TIE_IN, high - ISLAND_TIE_IN)
+        self.rect("Activ.drawing", x0 + ISLAND_TIE_IN, tie[0] + 70, x0 + ISLAND_TIE_IN + tie_width, tie[1] - 70)
+        contact = (x0 + ISLAND_TIE_IN + tie_width // 2, (low + high) // 2)
+        self.contact(*contact)
+        return contact
 
     def supply_pin(self, name, index):
         """Second supply on a vertical Metal2 track, stopping short of both cell edges."""

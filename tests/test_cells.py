@@ -10,8 +10,11 @@ from lumora.template import HEIGHT, SITE
 UM = 1000
 
 
+ISLAND_CELLS = ("LUHDR_X4",)
+
+
 def devices(name):
-    """{device: (model, width in nm)} and the port list of a cell's CDL."""
+    """{device: (model, width in nm, multiplier)} and the port list of a cell's CDL."""
     text = (library.CELLS / f"{name}.cdl").read_text()
     ports = re.search(rf"^\.SUBCKT {name} (.+)$", text, re.M).group(1).split()
     found = {}
@@ -19,7 +22,8 @@ def devices(name):
         if line.startswith("M"):
             fields = line.split()
             width = re.search(r"\bw=([\d.]+)n\b", line).group(1)
-            found[fields[0][1:]] = (fields[5], round(float(width)))
+            count = re.search(r"\bm=(\d+)\b", line).group(1)
+            found[fields[0][1:]] = (fields[5], round(float(width)), int(count))
     return found, ports
 
 
@@ -28,7 +32,7 @@ def shapes(cell, name):
     return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
 
 
-@pytest.mark.parametrize("name", list(library.catalogue()))
+@pytest.mark.parametrize("name", [name for name in library.catalogue() if name not in ISLAND_CELLS])
 def test_schematic_follows_sizing_table(name):
     found, ports = devices(name)
     sizes = library.sizes(name)
@@ -40,6 +44,23 @@ def test_schematic_follows_sizing_table(name):
 @pytest.mark.parametrize("name", list(library.catalogue()))
 def test_schematic_ports_are_the_pins(name):
     assert set(devices(name)[1]) == set(library.pins(name))
+
+
+def test_header_fingers_follow_sizing_table():
+    found, _ = devices("LUHDR_X4")
+    sizes = library.sizes("LUHDR_X4")
+    assert found == {"MP": ("sg13_lv_pmos", round(sizes["finger"] * UM), sizes["fingers"])}
+
+
+def test_header_finger_count_must_fit():
+    from lumora.cells import header
+    sizes = dict(library.sizes("LUHDR_X4"))
+    sizes["fingers"] = 22
+    with pytest.raises(ValueError, match="holds 20 fingers"):
+        header.build("LUHDR_X4", sizes)
+    sizes["fingers"], sizes["finger"] = 20, 0.585
+    with pytest.raises(ValueError, match="does not fit"):
+        header.build("LUHDR_X4", sizes)
 
 
 def test_shifter_has_ten_devices_and_mn2_source_driven():
@@ -61,23 +82,28 @@ def test_row_template(name):
     assert round(width * UM) % SITE == 0
     rails = sorted(box for box in shapes(cell, "Metal1.pin") if box[1][0] - box[0][0] == pytest.approx(width))
     assert [(round(b[0][1], 3), round(b[1][1], 3)) for b in rails] == [(-0.22, 0.22), (3.56, 4.0)]
-    wells = shapes(cell, "NWell.drawing")
-    assert [(round(w[0][0], 3), round(w[0][1], 3), round(w[1][0], 3), round(w[1][1], 3)) for w in wells] == \
-        [(-0.24, 1.75, round(width + 0.24, 3), 4.17)]
+    wells = [(round(w[0][0], 3), round(w[0][1], 3), round(w[1][0], 3), round(w[1][1], 3))
+             for w in shapes(cell, "NWell.drawing")]
+    if name in ISLAND_CELLS:
+        assert wells == [(2.1, 0.39, round(width - 2.1, 3), 1.59)]
+    else:
+        assert wells == [(-0.24, 1.75, round(width + 0.24, 3), 4.17)]
 
 
-def test_second_supply_pin_stops_inside_the_cell():
-    cell = library.generate("LUSHRCC_X1")
+@pytest.mark.parametrize("name, supply", [("LUSHRCC_X1", "VDDL"), ("LUHDR_X4", "TVDD")])
+def test_second_supply_pin_stops_inside_the_cell(name, supply):
+    cell = library.generate(name)
     pins = shapes(cell, "Metal2.pin")
     assert len(pins) == 1
     (x0, y0), (x1, y1) = pins[0]
     assert round(y0, 3) == 0.105 and round(y1, 3) == round(HEIGHT / UM - 0.105, 3)
     assert round((x0 + x1) / 2 * UM) % SITE == 0
     labels = [label.text for label in cell.labels if (label.layer, label.texttype) == layer("Metal2.text")]
-    assert labels == ["VDDL"]
+    assert labels == [supply]
 
 
-@pytest.mark.parametrize("name, pins", [("LUSHRCC_X1", {"A", "Y"}), ("LUISOLO_X1", {"A", "ISO_N", "Y"})])
+@pytest.mark.parametrize("name, pins", [("LUSHRCC_X1", {"A", "Y"}), ("LUISOLO_X1", {"A", "ISO_N", "Y"}),
+                                        ("LUHDR_X4", {"SLEEP"})])
 def test_signal_pins_reach_a_metal2_track(name, pins):
     cell = library.generate(name)
     number, datatype = layer("Metal1.text")
