@@ -46,8 +46,9 @@ and names what will cover it.
      - TVDD is declared ``joined`` in the abutment array. If the check still
        sees two nets, the pair becomes a 'tool:' row and our own two-cell DRC
        with the TVDD pins strapped stands in.
-     - Open, the abutment check of LUHDR_X4 and LURDFF_X1, or the two-cell DRC
-       test.
+     - signoff's abutment check, in which LUHDR_X4 meets itself flipped across
+       a VSS rail and passes with TVDD ``joined``, so no 'tool:' row was needed.
+       Open for LURDFF_X1, which is not drawn yet.
    * - 4
      - Within 50 um2 the header drops 52.7 mV at 150 uA at ss against a 54 mV
        limit before any wiring, and 5.9 % at the 180 uA that the same load draws
@@ -56,8 +57,8 @@ and names what will cover it.
      - One rating of 150 uA at every corner, an area limit of 60 um2, the bench
        run with "rc" parasitics, and the header count set from the SW domain's
        current at ss.
-     - Open, the header_x4 bench (``header_drop``) and the goal
-       ``LUHDR_X4.area_um2``.
+     - The goal ``LUHDR_X4.area_um2`` is met (59.875 um2, 20 fingers of
+       0.58 um). Open, the header_x4 bench (``header_drop``).
    * - 5
      - The SW clock was a free-running port and a controller step lasts
        30.5 us, so at 10 MHz about 310 rising edges fall inside one RESTORE
