@@ -34,9 +34,13 @@ and names what will cover it.
        from the cell edge, and its fingers at most 0.58 um. sg13g2_o21ai_1,
        sg13g2_nor2b_1, sg13g2_dlhq_1 and sg13g2_slgcp_1 are in the abutment
        list.
-     - The four kit cells are in the abutment list, which LUSHRCC_X1 and
-       LUISOLO_X1 pass. Open for the islands, to be covered by a template DRC
-       test of the island and the abutment check of LUHDR_X4 and LURDFF_X1.
+     - tests/test_island.py places LUHDR_X4 between sg13g2_o21ai_1,
+       sg13g2_slgcp_1 and sg13g2_dlhq_1, under and over kit rows with decap
+       cells, and runs the kit's DRC clean. The deck nets the island to the
+       VDD rail through the PMOS channels and so never applies NW.b1 to a
+       neighbour's well: a well pushed 0.02 um into the cell raises nothing.
+       That case is a listed miss, and our net-blind clearance check
+       (lumora.islands) catches it. Open for LURDFF_X1.
    * - 3
      - Two island cells that share a VSS rail face each other 0.78 um apart. The
        abutment array takes their TVDD pins as two nets and asks for 1.80 um
@@ -75,7 +79,11 @@ and names what will cover it.
      - medium
      - Every second-supply Metal2 pin stops 0.105 um inside the top and bottom
        edges. This is drawn in the row template (lumora/template.py).
-     - Open, a stacked-cell DRC and LVS test and the routed block's LVS.
+     - tests/test_island.py stacks LUSHRCC_X1 over a flipped LUHDR_X4 with
+       VDDL and TVDD on one track: the pins keep the 0.21 um Metal2 space and
+       the kit's DRC is clean. A full-height pin that touches is reported by
+       the test's geometric check, which the kit's DRC alone does not flag.
+       Open for LURDFF_X1 and the routed block's LVS.
    * - 7
      - At the RCC's device sizes the DCVS baseline stays stuck at vddl 0.6 V
        (tt) and 0.54 V (ss), while signoff's logic check drives A at the

@@ -39,6 +39,9 @@ Xflop d clk reset_b save restore q q_n vdd tvdd 0 LURDFF_X1
 Xloadq qb q vddload 0 sg13g2_inv_1
 Xloadqn qnb q_n vddload 0 sg13g2_inv_1
 
+* The balloon starts out holding v, so both saves must flip it.
+.nodeset v(xflop.bal)={v*vdd} v(xflop.baln)={(1-v)*vdd}
+
 .control
 set num_threads=1
 let lost = 0
@@ -46,12 +49,14 @@ let lost = 0
 foreach bit 0 1
   alterparam v=$bit
   reset
-  tran 0.1n 12000n
+  * The step is capped at 0.2 ns. With 2 ns steps a 5 ns VDD ramp let the
+  * solver land the balloon in its other state within one step.
+  tran 0.1n 12000n 0 0.2n
 
   * checks along the sequence
   * Q and the balloon are compared with half of TVDD, which is also the
   * level of the slave and Q once VDD is back.
-  meas tran half find v(tvdd) at=100n
+  meas tran tvdd_level find v(tvdd) at=100n
   meas tran q_first find v(q) at=100n
   meas tran bal_first find v(xflop.bal) at=120n
   meas tran q_saved find v(q) at=180n
@@ -61,14 +66,17 @@ foreach bit 0 1
   meas tran q_read find v(q) at=11900n
   meas tran bal_read find v(xflop.bal) at=11900n
   meas tran q_after find v(q) at=11990n
-  let half = half/2
+  let half = tvdd_level/2
   let bad_setup = ((q_first gt half) eq $bit) + ((bal_first gt half) eq $bit)
   let bad_setup = bad_setup + ((q_saved gt half) ne $bit) + ((bal_saved gt half) ne $bit)
   let bad_setup = bad_setup + ((q_wrong gt half) eq $bit) + ((q_after gt half) eq $bit)
-  let bal_lost = (bal_sleep gt half) ne $bit
+  meas tran bal_high max v(xflop.bal) from=400n to=11790n
+  meas tran bal_low min v(xflop.bal) from=400n to=11790n
+  let bal_disturbance = max(abs(bal_high - bal_sleep), abs(bal_low - bal_sleep))
+  let bal_lost = ((bal_sleep gt half) ne $bit) + (bal_disturbance gt 0.1*tvdd_level)
   let q_lost = (q_read gt half) ne $bit
   let lost = lost + q_lost
-  print bad_setup bal_lost q_lost
+  print bad_setup bal_disturbance bal_lost q_lost
 
   * sleep currents
   * The TVDD source feeds the balloon only, so its current in the last
@@ -80,9 +88,9 @@ foreach bit 0 1
   let vdd_path_na = i_vdd_sleep*1e9
   print leak_na vdd_path_na
 
-  * restore margin
-  meas tran bal_min min v(xflop.bal) from=11500n to=12000n
-  meas tran bal_max max v(xflop.bal) from=11500n to=12000n
+  * save and restore delays
+  meas tran save_delay trig v(save) val=$&half td=180n rise=1 targ v(xflop.bal) val=$&half td=180n cross=1
+  meas tran restore_delay trig v(restore) val=$&half rise=1 targ v(q) val=$&half td=11800n cross=1
   wrdata lurdff_x1_retention_v{$bit}.txt v(vdd) v(clk) v(save) v(restore) v(q) v(xflop.bal) v(xflop.baln) v(xflop.s1) v(xflop.s2)
 end
 

@@ -1,0 +1,550 @@
+import itertools
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+import klayout.db as kdb
+import pytest
+
+from lumora import library
+from lumora import islands
+from lumora.assembly import AssemblyError, Placement, boundary, load, place, reference
+from lumora.cells.header import TVDD_TRACK
+from lumora.cells.shifter import VDDL_TRACK
+from lumora.layers import layer
+from lumora.rulepairs import NO_VIOLATIONS, VIOLATIONS_FOUND, RulePairError, kit_drc_script, read_markers
+from lumora.rules import rule
+from lumora.template import HEIGHT, ISLAND_SIDE, SUPPLY_PIN_INSET, track
+
+RUN_FOLDER = library.ROOT / "build" / "islandtest"
+NM = 1000
+DRC_TIMEOUT = 300
+
+HEADER = "LUHDR_X4"
+SHIFTER = "LUSHRCC_X1"
+NEIGHBOURS = ("sg13g2_o21ai_1", "sg13g2_slgcp_1", "sg13g2_dlhq_1")
+ROW_BELOW = ("sg13g2_dlhq_1", "sg13g2_decap_8", "sg13g2_slgcp_1", "sg13g2_decap_4", "sg13g2_o21ai_1")
+ROW_ABOVE = ("sg13g2_decap_4", "sg13g2_o21ai_1", "sg13g2_slgcp_1", "sg13g2_decap_8", "sg13g2_dlhq_1")
+FILLERS = ("sg13g2_fill_2", "sg13g2_fill_1")
+
+# Regions lie 40 um apart along x, well past NW.b1 and the 20 um latch-up reach.
+SPACING = 40000
+
+
+def kit_gds():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+
+
+@pytest.fixture(scope="module")
+def sources():
+    folder = RUN_FOLDER / "cells"
+    return [library.write_gds(HEADER, folder), library.write_gds(SHIFTER, folder), kit_gds()]
+
+
+@pytest.fixture(scope="module")
+def widths(sources):
+    return {name: boundary(cell)[2] for name, cell in load(sources).items()}
+
+
+# Placing cells
+
+@pytest.mark.parametrize("flip, mirror", [(False, False), (True, False), (False, True), (True, True)])
+def test_placement_puts_the_boundary_corner_at_its_origin(sources, flip, mirror):
+    name = "sg13g2_o21ai_1"
+    placed = reference(load(sources)[name], Placement(name, 1.0, 2.0, flip=flip, mirror=mirror))
+
+    def extent(name):
+        number, datatype = layer(name)
+        (x0, y0), (x1, y1) = gdstk.Polygon(
+            [point for shape in placed.get_polygons(layer=number, datatype=datatype) for point in shape.points]
+        ).bounding_box()
+        return [round(value, 3) for value in (x0, y0, x1, y1)]
+
+    x0, y0, x1, y1 = extent("prBoundary.boundary")
+    assert (x0, y0, x1, y1) == (1.0, 2.0, 3.4, 5.78)
+    well = extent("NWell.drawing")
+    assert round(x0 - well[0], 3) == (0.29 if mirror else 0.24)
+    assert round(well[2] - x1, 3) == (0.24 if mirror else 0.29)
+    assert round(y0 - well[1] if flip else well[3] - y1, 3) == 0.39
+
+
+def test_unknown_or_doubled_cells_raise(sources, tmp_path):
+    with pytest.raises(AssemblyError):
+        place(tmp_path / "unknown.gds", "top", [Placement("nokit_inv_1", 0, 0)], sources)
+    with pytest.raises(AssemblyError):
+        load([kit_gds(), kit_gds()])
+    with pytest.raises(AssemblyError):
+        load([tmp_path / "absent.gds"])
+
+
+# Placing rows
+
+def row(items, x, y, widths, flip=False):
+    """Placements of (cell, mirror) items abutted from x to the right, and the x where the row ends."""
+    placements = []
+    for name, mirror in items:
+        placements.append(Placement(name, x / NM, y / NM, flip=flip, mirror=mirror))
+        x += widths[name]
+    return placements, x
+
+
+def filled(pattern, span, widths):
+    """Kit cells from pattern in turn, closed with fillers, exactly span nm wide."""
+    items, used = [], 0
+    for name in itertools.cycle(pattern):
+        if used + widths[name] > span:
+            break
+        items.append(name)
+        used += widths[name]
+    for filler in FILLERS:
+        while used + widths[filler] <= span:
+            items.append(filler)
+            used += widths[filler]
+    if used != span:
+        raise ValueError(f"fillers can't close a row of {span} nm")
+    return [(name, False) for name in items]
+
+
+def metal2(x0, y0, x1, y1):
+    number, datatype = layer("Metal2.drawing")
+    return gdstk.rectangle((x0 / NM, y0 / NM), (x1 / NM, y1 / NM), layer=number, datatype=datatype)
+
+
+def island_row(x, widths):
+    """Headers between the kit neighbours, both ways round, with kit rows above and below."""
+    middle = [(HEADER, False)]
+    for name in NEIGHBOURS:
+        for mirror in (False, True):
+            middle += [(name, mirror), (HEADER, False)]
+    placements, end = row(middle, x, 0, widths)
+    below, _ = row(filled(ROW_BELOW, end - x, widths), x, -HEIGHT, widths, flip=True)
+    above, _ = row(filled(ROW_ABOVE, end - x, widths), x, HEIGHT, widths, flip=True)
+
+    islands = [(round(p.x * NM) + ISLAND_SIDE, round(p.x * NM) + widths[HEADER] - ISLAND_SIDE)
+               for p in placements if p.cell == HEADER]
+    decaps = [(round(p.x * NM), round(p.x * NM) + widths[p.cell]) for p in below if "decap" in p.cell]
+    if not any(low < high_island and high > low_island for low, high in decaps for low_island, high_island in islands):
+        raise ValueError("no decap cell lies under an island")
+    return placements + below + above
+
+
+def facing_headers(x, strapped=True):
+    """Two headers across a shared VSS rail, TVDD pins joined over the rail when strapped."""
+    placements = [Placement(HEADER, x / NM, 0), Placement(HEADER, x / NM, -HEIGHT / NM, flip=True)]
+    pin = x + track(TVDD_TRACK)
+    half = round(rule("M2.a") * NM) // 2
+    shapes = [metal2(pin - half, -2 * SUPPLY_PIN_INSET, pin + half, 2 * SUPPLY_PIN_INSET)] if strapped else []
+    return placements, shapes
+
+
+def stacked_supplies(x):
+    """A shifter over a flipped header, VDDL and TVDD pins on one Metal2 track."""
+    return [Placement(SHIFTER, x / NM, 0),
+            Placement(HEADER, (x + track(VDDL_TRACK) - track(TVDD_TRACK)) / NM, -HEIGHT / NM, flip=True)]
+
+
+@dataclass(frozen=True)
+class Area:
+    name: str
+    x0: int
+    x1: int
+
+    def holds(self, left, right):
+        return self.x0 <= round(left * NM) and round(right * NM) <= self.x1
+
+
+def clean_layout(sources, widths):
+    """Every arrangement that must pass the kit's DRC, with the area each one takes."""
+    placements = island_row(0, widths)
+    end = max(round(p.x * NM) + widths[p.cell] for p in placements)
+    areas = [Area("island row", -SPACING // 2, end + SPACING // 2)]
+
+    x = end + SPACING
+    pair, strap = facing_headers(x)
+    placements += pair
+    areas.append(Area("strapped headers", x - SPACING // 2, x + widths[HEADER] + SPACING // 2))
+
+    x += widths[HEADER] + SPACING
+    placements += stacked_supplies(x)
+    areas.append(Area("stacked supplies", x - SPACING // 2, x + widths[SHIFTER] + SPACING // 2))
+
+    path = place(RUN_FOLDER / "clean.gds", "islandtest_clean", placements, sources, shapes=strap)
+    return path, areas
+
+
+def failing_layout(sources, widths):
+    """Two facing headers without the strap, and a kit cell pushed into a header."""
+    placements, _ = facing_headers(0, strapped=False)
+    areas = [Area("unstrapped headers", -SPACING // 2, widths[HEADER] + SPACING // 2)]
+
+    x = widths[HEADER] + SPACING
+    neighbour = "sg13g2_o21ai_1"
+    placements += [Placement(HEADER, x / NM, 0), Placement(neighbour, (x - widths[neighbour] + TOO_CLOSE) / NM, 0)]
+    areas.append(Area("too close", x - SPACING // 2, x + widths[HEADER] + SPACING // 2))
+
+    path = place(RUN_FOLDER / "failing.gds", "islandtest_failing", placements, sources)
+    return path, areas
+
+
+# The neighbour overlaps the header by this much, so its well comes 20 nm closer
+# to the island than abutment allows.
+TOO_CLOSE = 20
+
+
+# The kit's DRC
+
+@dataclass
+class DrcRun:
+    gds: Path
+    top: str
+    run_dir: Path
+    log: Path
+    process: subprocess.Popen
+
+
+def start_drc(gds, top):
+    python = os.environ.get("PYTHON_EXE")
+    if not python or not shutil.which(python):
+        raise RulePairError("PYTHON_EXE does not name a Python with the klayout module")
+    gds = Path(gds).resolve()
+    run_dir = gds.parent / f"{gds.stem}_drc"
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    log = gds.parent / f"{gds.stem}_drc.log"
+
+    # Extra rules stay on; density is a whole-chip rule and is left out.
+    command = [python, str(kit_drc_script()), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+               "--run_mode=flat", "--no_density", "--mp=1"]
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return DrcRun(gds, top, run_dir, log, process)
+
+
+def judge_exit(code, text, log):
+    """Whether the runner found violations; a crash or an exit without the runner's verdict line raises."""
+    clean = code == 0 and NO_VIOLATIONS in text
+    violations = code == 1 and VIOLATIONS_FOUND in text
+    if "Traceback" in text or not (clean or violations):
+        raise RulePairError(f"the kit's DRC failed with exit {code}, see {log}")
+    return violations
+
+
+def report(run):
+    path = run.run_dir / f"{run.gds.stem}_{run.top}_full.lyrdb"
+    if not path.is_file():
+        raise RulePairError(f"the kit's DRC wrote no merged report {path}")
+    return path
+
+
+def finish_drc(run):
+    """[(rule, (left, bottom, right, top))] of a finished run."""
+    try:
+        run.process.wait(timeout=DRC_TIMEOUT)
+    except subprocess.TimeoutExpired as problem:
+        run.process.kill()
+        run.process.wait()
+        raise RulePairError(f"the kit's DRC did not finish in {DRC_TIMEOUT} s") from problem
+    violations = judge_exit(run.process.returncode, run.log.read_text(errors="replace"), run.log)
+    markers = read_markers(report(run))
+    if violations != bool(markers):
+        raise RulePairError(f"the runner's verdict and its report {report(run)} disagree")
+    return markers
+
+
+def by_area(markers, areas):
+    """{area name: [(rule, bounds)]}; a marker outside every area raises."""
+    found = {area.name: [] for area in areas}
+    for category, bounds in markers:
+        holders = [area for area in areas if area.holds(bounds[0], bounds[2])]
+        if len(holders) != 1:
+            raise RulePairError(f"a {category} marker at {bounds} lies in no single area")
+        found[holders[0].name].append((category, bounds))
+    return found
+
+
+@pytest.fixture(scope="module")
+def drc(sources, widths):
+    """Both layouts and their DRC runs, side by side on two cores."""
+    clean, clean_areas = clean_layout(sources, widths)
+    failing, failing_areas = failing_layout(sources, widths)
+    runs = [start_drc(clean, "islandtest_clean"), start_drc(failing, "islandtest_failing")]
+    try:
+        results = [finish_drc(run) for run in runs]
+    finally:
+        for run in runs:
+            if run.process.poll() is None:
+                run.process.kill()
+                run.process.wait()
+    return {"clean": (clean, by_area(results[0], clean_areas)),
+            "failing": (failing, by_area(results[1], failing_areas))}
+
+
+def listed(markers):
+    return "; ".join(f"{category} at {bounds}" for category, bounds in markers)
+
+
+# Island beside and below kit cells
+
+def test_island_rows_pass_the_kit_drc(drc):
+    _, areas = drc["clean"]
+    assert not areas["island row"], listed(areas["island row"])
+
+
+def test_strapped_headers_pass_the_kit_drc(drc):
+    _, areas = drc["clean"]
+    assert not areas["strapped headers"], listed(areas["strapped headers"])
+
+
+# Islands of two nets
+
+def test_unstrapped_headers_are_flagged(drc):
+    _, areas = drc["failing"]
+    assert {category for category, _ in areas["unstrapped headers"]} == {"NW.b1"}, \
+        listed(areas["unstrapped headers"])
+
+
+# A well too close to the island
+
+def test_kit_deck_on_a_well_too_close_to_the_island(drc):
+    _, areas = drc["failing"]
+    flagged = {category for category, _ in areas["too close"]}
+    if "well_beside_island" in islands.KIT_DECK_MISSES:
+        assert "NW.b1" not in flagged, "the kit's deck now catches this case: take it off KIT_DECK_MISSES"
+    else:
+        assert "NW.b1" in flagged, listed(areas["too close"])
+
+
+def test_own_clearance_catches_a_well_too_close(drc):
+    path, _ = drc["failing"]
+    found = islands.clearances(path, "islandtest_failing", [HEADER])
+    assert {name for name, _, _ in found} == {"NW.b1"}
+    # sg13g2_o21ai_1's well ends 0.29 um past its side, so abutted it keeps 1.817 um
+    # corner to corner and pushed in by 20 nm it comes to 1.797 um.
+    assert min(distance for _, distance, _ in found) == pytest.approx(1.797, abs=1e-6)
+
+
+def test_own_clearance_passes_the_abutted_rows(drc):
+    path, _ = drc["clean"]
+    assert islands.clearances(path, "islandtest_clean", [HEADER]) == []
+
+
+def well_pair(path, gap, other_is_island):
+    """An island cell and another well gap nm to its right, as a two-cell layout."""
+    library_ = gdstk.Library(unit=1e-6, precision=1e-9)
+    number, datatype = layer("NWell.drawing")
+    island = library_.new_cell("ISLAND")
+    island.add(gdstk.rectangle((0, 0), (2, 1.2), layer=number, datatype=datatype))
+    other = library_.new_cell("OTHER")
+    other.add(gdstk.rectangle((0, 0), (1, 1.2), layer=number, datatype=datatype))
+    top = library_.new_cell("TOP")
+    top.add(gdstk.Reference(island, (0, 0)))
+    top.add(gdstk.Reference(island if other_is_island else other, (2 + gap / NM, 0.5)))
+    library_.write_gds(path)
+    return path
+
+
+@pytest.mark.parametrize("gap, other_is_island, expected", [
+    (1800, False, set()), (1795, False, {"NW.b1"}), (0, False, {"NW.b1"}),
+    (620, True, set()), (615, True, {"NW.b"}),
+])
+def test_clearance_limits(tmp_path, gap, other_is_island, expected):
+    path = well_pair(tmp_path / "pair.gds", gap, other_is_island)
+    assert {name for name, _, _ in islands.clearances(path, "TOP", ["ISLAND"])} == expected
+
+
+def test_clearance_of_a_missing_or_garbled_layout_raises(tmp_path):
+    with pytest.raises(islands.IslandError):
+        islands.clearances(tmp_path / "none.gds", "TOP", ["ISLAND"])
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(islands.IslandError):
+        islands.clearances(garbled, "TOP", ["ISLAND"])
+
+
+def test_clearance_without_an_island_raises(tmp_path):
+    path = well_pair(tmp_path / "pair.gds", 1800, False)
+    with pytest.raises(islands.IslandError, match="no instance"):
+        islands.clearances(path, "TOP", ["nokit_island"])
+    with pytest.raises(islands.IslandError, match="no cell"):
+        islands.clearances(path, "ELSEWHERE", ["ISLAND"])
+
+
+# Reading the DRC run
+
+@pytest.mark.parametrize("code, text", [
+    (0, NO_VIOLATIONS),
+    (1, VIOLATIONS_FOUND),
+])
+def test_finished_runs_are_read(code, text):
+    assert judge_exit(code, f"log\n{text}\n", "log") == (code == 1)
+
+
+@pytest.mark.parametrize("code, text", [
+    (1, "ERROR | The input GDS file path does not exist."),
+    (0, ""),
+    (2, VIOLATIONS_FOUND),
+    (1, f"Traceback (most recent call last):\n{VIOLATIONS_FOUND}"),
+    (0, VIOLATIONS_FOUND),
+    (-9, ""),
+])
+def test_crashed_runs_raise(code, text):
+    with pytest.raises(RulePairError):
+        judge_exit(code, text, "log")
+
+
+def test_drc_of_a_missing_layout_raises(tmp_path):
+    gds = tmp_path / "absent.gds"
+    run = start_drc(gds, "absent")
+    with pytest.raises(RulePairError):
+        finish_drc(run)
+
+
+def test_missing_or_garbled_report_raises(tmp_path):
+    run = DrcRun(tmp_path / "some.gds", "top", tmp_path, tmp_path / "log", None)
+    with pytest.raises(RulePairError):
+        report(run)
+    (tmp_path / "some_top_full.lyrdb").write_text("<report-database><categories>")
+    with pytest.raises(RulePairError):
+        read_markers(report(run))
+
+
+def test_marker_outside_every_area_raises():
+    areas = [Area("left", 0, 10000), Area("right", 20000, 30000)]
+    assert by_area([("NW.b1", (1.0, 0.0, 2.0, 1.0))], areas)["left"] == [("NW.b1", (1.0, 0.0, 2.0, 1.0))]
+    with pytest.raises(RulePairError):
+        by_area([("NW.b1", (9.0, 0.0, 21.0, 1.0))], areas)
+    with pytest.raises(RulePairError):
+        by_area([("NW.b1", (12.0, 0.0, 13.0, 1.0))], areas)
+
+
+# Stacked supply pins
+
+class PinError(Exception):
+    pass
+
+
+def supply_pins(path, names):
+    """{supply: Region} of the merged Metal2 under each supply's labels, flattened from the one top cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise PinError(f"no layout {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise PinError(f"can't read the layout {path}: {problem}") from problem
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise PinError(f"{path} has {len(tops)} top cells, not one")
+    top = tops[0]
+
+    metal = kdb.Region(top.begin_shapes_rec(layout.layer(*layer("Metal2.drawing")))).merged()
+    texts = kdb.Texts(top.begin_shapes_rec(layout.layer(*layer("Metal2.text"))))
+    pins = {}
+    for name in names:
+        labels = texts.with_text(name, False)
+        if labels.is_empty():
+            raise PinError(f"{path} has no {name} label on Metal2")
+        if not labels.not_interacting(metal).is_empty():
+            raise PinError(f"{path} has a {name} label off Metal2")
+        pins[name] = metal.interacting(labels)
+    return pins, layout.dbu
+
+
+def supply_clashes(path, first="VDDL", second="TVDD"):
+    """Places where the Metal2 of two supplies touch or come closer than M2.b, as lines of text."""
+    pins, dbu = supply_pins(path, (first, second))
+    space = round(rule("M2.b") / dbu)
+    problems = []
+
+    shorted = pins[first] & pins[second]
+    for polygon in shorted.each():
+        problems.append(f"{first} and {second} short on one Metal2 shape at {polygon.bbox().to_dtype(dbu)}")
+
+    apart = [pins[name].not_interacting(shorted) for name in (first, second)]
+    for pair in apart[0].separation_check(apart[1], space).each():
+        problems.append(f"{first} to {second} {pair.distance() * dbu:.3f} um at {pair.bbox().to_dtype(dbu)}, "
+                        f"under M2.b {rule('M2.b')} um")
+    return problems
+
+
+def extend_pin(source, target, cell_name, text, y0, y1):
+    """A copy of source in which the Metal2 pin labelled text in cell_name runs from y0 to y1 nm."""
+    layout = kdb.Layout()
+    layout.read(str(source))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise PinError(f"{source} has no cell {cell_name}")
+    labels = [shape.text for shape in cell.shapes(layout.layer(*layer("Metal2.text"))).each()
+              if shape.is_text() and shape.text.string == text]
+    if len(labels) != 1:
+        raise PinError(f"{cell_name} has {len(labels)} {text} labels, not one")
+    spot = labels[0].trans.disp
+
+    for name in ("Metal2.drawing", "Metal2.pin"):
+        shapes = cell.shapes(layout.layer(*layer(name)))
+        hits = [shape for shape in shapes.each() if shape.is_box() and shape.box.contains(spot)]
+        if len(hits) != 1:
+            raise PinError(f"{cell_name} has {len(hits)} {name} boxes under {text}, not one")
+        box = hits[0].box
+        hits[0].box = kdb.Box(box.left, round(y0 / NM / layout.dbu), box.right, round(y1 / NM / layout.dbu))
+    layout.write(str(target))
+    return target
+
+
+def test_stacked_pins_keep_the_metal2_space(drc):
+    path, _ = drc["clean"]
+    assert supply_clashes(path) == []
+
+
+def test_stacked_supplies_pass_the_kit_drc(drc):
+    _, areas = drc["clean"]
+    assert not areas["stacked supplies"], listed(areas["stacked supplies"])
+
+
+@pytest.mark.parametrize("low, high, finding", [
+    (0, HEIGHT, "under M2.b"),
+    (-SUPPLY_PIN_INSET, HEIGHT + SUPPLY_PIN_INSET, "short"),
+], ids=["to_the_cell_edges", "onto_the_header_pin"])
+def test_full_height_pin_is_reported(drc, tmp_path, low, high, finding):
+    path, _ = drc["clean"]
+    copy = extend_pin(path, tmp_path / "full_height.gds", SHIFTER, "VDDL", low, high)
+    problems = supply_clashes(copy)
+    assert len(problems) == 1 and finding in problems[0], problems
+
+
+def pin_pair(path, gap):
+    """VDDL and TVDD boxes on one track, gap nm apart."""
+    top = gdstk.Cell("pins")
+    top.add(metal2(0, 0, 200, 3570), metal2(0, 3570 + gap, 200, 7140 + gap))
+    number, datatype = layer("Metal2.text")
+    top.add(gdstk.Label("VDDL", (0.1, 1.0), layer=number, texttype=datatype),
+            gdstk.Label("TVDD", (0.1, (5000 + gap) / NM), layer=number, texttype=datatype))
+    gds = gdstk.Library(unit=1e-6, precision=1e-9)
+    gds.add(top)
+    gds.write_gds(str(path))
+    return path
+
+
+def test_pin_gap_at_the_metal2_space_passes(tmp_path):
+    assert supply_clashes(pin_pair(tmp_path / "at.gds", round(rule("M2.b") * NM))) == []
+
+
+def test_pin_gap_one_grid_step_under_fails(tmp_path):
+    problems = supply_clashes(pin_pair(tmp_path / "under.gds", round(rule("M2.b") * NM) - 5))
+    assert len(problems) == 1 and "0.205 um" in problems[0]
+
+
+def test_missing_or_garbled_layout_raises(tmp_path):
+    with pytest.raises(PinError):
+        supply_clashes(tmp_path / "absent.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02garbled")
+    with pytest.raises(PinError):
+        supply_clashes(garbled)
+    with pytest.raises(PinError):
+        supply_clashes(pin_pair(tmp_path / "pins.gds", 210), second="VDD")
