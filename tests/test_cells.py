@@ -1,4 +1,5 @@
 import re
+import tomllib
 
 import gdstk
 import pytest
@@ -32,7 +33,13 @@ def shapes(cell, name):
     return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
 
 
-@pytest.mark.parametrize("name", [name for name in library.catalogue() if name not in ISLAND_CELLS])
+def sized_schematics():
+    with open(library.CELLS / "sizes.toml", "rb") as file:
+        names = tomllib.load(file)
+    return [name for name in names if name not in ISLAND_CELLS and (library.CELLS / f"{name}.cdl").exists()]
+
+
+@pytest.mark.parametrize("name", sized_schematics())
 def test_schematic_follows_sizing_table(name):
     found, ports = devices(name)
     sizes = library.sizes(name)

@@ -40,7 +40,7 @@ Xloadq qb q vddload 0 sg13g2_inv_1
 Xloadqn qnb q_n vddload 0 sg13g2_inv_1
 
 * The balloon starts out holding v, so both saves must flip it.
-.nodeset v(xflop.bal)={v*vdd} v(xflop.baln)={(1-v)*vdd}
+.ic v(xflop.bal)={v*vdd} v(xflop.baln)={(1-v)*vdd}
 
 .control
 set num_threads=1
