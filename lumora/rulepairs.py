@@ -1,17 +1,15 @@
 """Rule pairs: every rule of the table drawn at its value and one grid step under it, checked by the kit's DRC."""
 
 import math
-import os
-import shutil
-import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
 
+from lumora import kitdrc
+from lumora.kitdrc import read_markers
 from lumora.layers import layer
 from lumora.rules import ALSO_FLAGGED, BY_NAME, GRID, MISSES, RULES
 
@@ -27,13 +25,7 @@ MARGIN = 2.0
 ORIGIN = 4.0
 PAIRS_PER_ROW = 6
 
-DRC_TIMEOUT = 3600
-VIOLATIONS_FOUND = "KLayout DRC Check Failed: Violations were detected"
-NO_VIOLATIONS = "KLayout DRC Check Passed"
-
-
-class RulePairError(Exception):
-    pass
+RulePairError = kitdrc.DrcError
 
 
 # Drawing
@@ -514,61 +506,13 @@ def build(path, rules=RULES):
 
 # The kit's DRC
 
-def kit_drc_script():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RulePairError("PDK_ROOT is not set, so the kit's run_drc.py can't be found")
-    script = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    if not script.is_file():
-        raise RulePairError(f"the kit has no DRC runner at {script}")
-    return script
-
-
 def run(folder=RUN_FOLDER):
     """Run the kit's DRC once on folder/pairs.gds and return its report files."""
     folder = Path(folder).resolve()
     gds = folder / "pairs.gds"
     if not gds.is_file():
         raise RulePairError(f"no pairs layout at {gds}")
-    python = os.environ.get("PYTHON_EXE")
-    if not python or not shutil.which(python):
-        raise RulePairError("PYTHON_EXE does not name a Python with the klayout module")
-    if not shutil.which("klayout"):
-        raise RulePairError("klayout is not on PATH, and the kit's run_drc.py calls it")
-    script = kit_drc_script()
-
-    run_dir = folder / "drc"
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-
-    # Density is a whole-chip rule with markers outside any slot, so it is left out.
-    # One process keeps the run on one core.
-    command = [
-        python, str(script), f"--path={gds}", f"--topcell={TOP}", "--run_mode=flat",
-        f"--run_dir={run_dir}", "--no_density", "--mp=1",
-    ]
-    log_path = folder / "drc.log"
-    with open(log_path, "w") as log:
-        try:
-            finished = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT,
-                                      stdin=subprocess.DEVNULL, timeout=DRC_TIMEOUT)
-        except subprocess.TimeoutExpired as problem:
-            raise RulePairError(f"the kit's DRC did not finish in {DRC_TIMEOUT} s") from problem
-    text = log_path.read_text(errors="replace")
-
-    # run_drc.py exits with 1 when it finds violations, which the under cases always raise, and
-    # also when a deck fails. So 1 counts as a finished run only with the runner's own verdict
-    # line and no traceback; any other exit fails.
-    finished_clean = finished.returncode == 0 and NO_VIOLATIONS in text
-    found_violations = finished.returncode == 1 and VIOLATIONS_FOUND in text
-    if "Traceback" in text or not (finished_clean or found_violations):
-        raise RulePairError(f"the kit's DRC failed with exit {finished.returncode}, see {log_path}")
-
-    report = run_dir / f"{gds.stem}_{TOP}_full.lyrdb"
-    if not report.is_file():
-        raise RulePairError(f"the kit's DRC wrote no merged report {report}")
-    return [report]
+    return [kitdrc.run(gds, TOP, folder / "drc", folder / "drc.log")]
 
 
 # Reading the reports
@@ -594,87 +538,6 @@ class Outcome:
 
 def expected_flags(rule, also_flagged=ALSO_FLAGGED):
     return frozenset({rule, *also_flagged.get(rule, {})})
-
-
-def category_names(categories, prefix=""):
-    names = set()
-    for category in categories.findall("category"):
-        name = (category.findtext("name") or "").strip()
-        if not name:
-            raise RulePairError("a report category has no name")
-        names.add(prefix + name)
-        inner = category.find("categories")
-        if inner is not None:
-            names |= category_names(inner, prefix + name + ".")
-    return names
-
-
-def unquote(text):
-    text = text.strip()
-    if len(text) >= 2 and text[0] == text[-1] == "'":
-        return text[1:-1].replace("\\'", "'")
-    return text
-
-
-GEOMETRY = ("polygon", "box", "edge", "edge-pair")
-
-
-def marker_bounds(text):
-    """(left, bottom, right, top) of one marker value, or None for a value without geometry."""
-    kind, colon, body = text.partition(":")
-    if not colon or kind.strip() not in GEOMETRY:
-        return None
-    for mark in "()|/;":
-        body = body.replace(mark, " ")
-    try:
-        points = [tuple(float(number) for number in pair.split(",")) for pair in body.split()]
-    except ValueError as problem:
-        raise RulePairError(f"unreadable marker '{text}'") from problem
-    if not points or any(len(point) != 2 for point in points):
-        raise RulePairError(f"unreadable marker '{text}'")
-    xs, ys = zip(*points)
-    return min(xs), min(ys), max(xs), max(ys)
-
-
-def read_markers(path):
-    """[(category, bounds)] of one report."""
-    path = Path(path)
-    if not path.is_file():
-        raise RulePairError(f"no DRC report {path}")
-    try:
-        root = ElementTree.parse(path).getroot()
-    except ElementTree.ParseError as problem:
-        raise RulePairError(f"the DRC report {path} is garbled: {problem}") from problem
-    if root.tag != "report-database":
-        raise RulePairError(f"{path} is not a KLayout report database")
-    categories = root.find("categories")
-    if categories is None:
-        raise RulePairError(f"the DRC report {path} has no categories section")
-    items = root.find("items")
-    if items is None:
-        raise RulePairError(f"the DRC report {path} has no items section")
-    known = category_names(categories)
-    top = (root.findtext("top-cell") or "").strip()
-
-    markers = []
-    for item in items.findall("item"):
-        category = unquote(item.findtext("category") or "")
-        if not category or category not in known:
-            raise RulePairError(f"{path}: a marker has the unknown category '{category}'")
-        cell = unquote(item.findtext("cell") or "")
-        if cell != top:
-            raise RulePairError(f"{path}: a {category} marker is in cell '{cell}', not the top cell")
-        values = item.find("values")
-        found = [marker_bounds(value.text or "") for value in values.findall("value")] if values is not None else []
-        found = [bounds for bounds in found if bounds is not None]
-        if not found:
-            raise RulePairError(f"{path}: a {category} marker has no location")
-        left = min(bounds[0] for bounds in found)
-        bottom = min(bounds[1] for bounds in found)
-        right = max(bounds[2] for bounds in found)
-        top_edge = max(bounds[3] for bounds in found)
-        markers.append((category, (left, bottom, right, top_edge)))
-    return markers
 
 
 def judge(report_files, slots):

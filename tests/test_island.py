@@ -1,7 +1,5 @@
 import itertools
 import os
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,20 +7,17 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
-from lumora import library
-from lumora import islands
+from lumora import islands, kitdrc, library
 from lumora.assembly import AssemblyError, Placement, boundary, load, place, reference
 from lumora.cells.header import TVDD_TRACK
 from lumora.cells.shifter import VDDL_TRACK
 from lumora.layers import layer
-from lumora.rulepairs import NO_VIOLATIONS, VIOLATIONS_FOUND, RulePairError, kit_drc_script, read_markers
+from lumora.kitdrc import DrcError, read_markers
 from lumora.rules import rule
 from lumora.template import HEIGHT, ISLAND_SIDE, SUPPLY_PIN_INSET, track
 
 RUN_FOLDER = library.ROOT / "build" / "islandtest"
 NM = 1000
-DRC_TIMEOUT = 300
-
 HEADER = "LUHDR_X4"
 SHIFTER = "LUSHRCC_X1"
 NEIGHBOURS = ("sg13g2_o21ai_1", "sg13g2_slgcp_1", "sg13g2_dlhq_1")
@@ -196,63 +191,7 @@ TOO_CLOSE = 20
 
 # The kit's DRC
 
-@dataclass
-class DrcRun:
-    gds: Path
-    top: str
-    run_dir: Path
-    log: Path
-    process: subprocess.Popen
-
-
-def start_drc(gds, top):
-    python = os.environ.get("PYTHON_EXE")
-    if not python or not shutil.which(python):
-        raise RulePairError("PYTHON_EXE does not name a Python with the klayout module")
-    gds = Path(gds).resolve()
-    run_dir = gds.parent / f"{gds.stem}_drc"
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    log = gds.parent / f"{gds.stem}_drc.log"
-
-    # Extra rules stay on; density is a whole-chip rule and is left out.
-    command = [python, str(kit_drc_script()), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
-               "--run_mode=flat", "--no_density", "--mp=1"]
-    with open(log, "w") as output:
-        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    return DrcRun(gds, top, run_dir, log, process)
-
-
-def judge_exit(code, text, log):
-    """Whether the runner found violations; a crash or an exit without the runner's verdict line raises."""
-    clean = code == 0 and NO_VIOLATIONS in text
-    violations = code == 1 and VIOLATIONS_FOUND in text
-    if "Traceback" in text or not (clean or violations):
-        raise RulePairError(f"the kit's DRC failed with exit {code}, see {log}")
-    return violations
-
-
-def report(run):
-    path = run.run_dir / f"{run.gds.stem}_{run.top}_full.lyrdb"
-    if not path.is_file():
-        raise RulePairError(f"the kit's DRC wrote no merged report {path}")
-    return path
-
-
-def finish_drc(run):
-    """[(rule, (left, bottom, right, top))] of a finished run."""
-    try:
-        run.process.wait(timeout=DRC_TIMEOUT)
-    except subprocess.TimeoutExpired as problem:
-        run.process.kill()
-        run.process.wait()
-        raise RulePairError(f"the kit's DRC did not finish in {DRC_TIMEOUT} s") from problem
-    violations = judge_exit(run.process.returncode, run.log.read_text(errors="replace"), run.log)
-    markers = read_markers(report(run))
-    if violations != bool(markers):
-        raise RulePairError(f"the runner's verdict and its report {report(run)} disagree")
-    return markers
+DRC_TIMEOUT = 300
 
 
 def by_area(markers, areas):
@@ -261,7 +200,7 @@ def by_area(markers, areas):
     for category, bounds in markers:
         holders = [area for area in areas if area.holds(bounds[0], bounds[2])]
         if len(holders) != 1:
-            raise RulePairError(f"a {category} marker at {bounds} lies in no single area")
+            raise DrcError(f"a {category} marker at {bounds} lies in no single area")
         found[holders[0].name].append((category, bounds))
     return found
 
@@ -271,9 +210,10 @@ def drc(sources, widths):
     """Both layouts and their DRC runs, side by side on two cores."""
     clean, clean_areas = clean_layout(sources, widths)
     failing, failing_areas = failing_layout(sources, widths)
-    runs = [start_drc(clean, "islandtest_clean"), start_drc(failing, "islandtest_failing")]
+    runs = [kitdrc.start(path, top, path.parent / f"{path.stem}_drc", path.parent / f"{path.stem}_drc.log")
+            for path, top in ((clean, "islandtest_clean"), (failing, "islandtest_failing"))]
     try:
-        results = [finish_drc(run) for run in runs]
+        results = [read_markers(kitdrc.finish(run, DRC_TIMEOUT)) for run in runs]
     finally:
         for run in runs:
             if run.process.poll() is None:
@@ -373,51 +313,14 @@ def test_clearance_without_an_island_raises(tmp_path):
         islands.clearances(path, "ELSEWHERE", ["ISLAND"])
 
 
-# Reading the DRC run
-
-@pytest.mark.parametrize("code, text", [
-    (0, NO_VIOLATIONS),
-    (1, VIOLATIONS_FOUND),
-])
-def test_finished_runs_are_read(code, text):
-    assert judge_exit(code, f"log\n{text}\n", "log") == (code == 1)
-
-
-@pytest.mark.parametrize("code, text", [
-    (1, "ERROR | The input GDS file path does not exist."),
-    (0, ""),
-    (2, VIOLATIONS_FOUND),
-    (1, f"Traceback (most recent call last):\n{VIOLATIONS_FOUND}"),
-    (0, VIOLATIONS_FOUND),
-    (-9, ""),
-])
-def test_crashed_runs_raise(code, text):
-    with pytest.raises(RulePairError):
-        judge_exit(code, text, "log")
-
-
-def test_drc_of_a_missing_layout_raises(tmp_path):
-    gds = tmp_path / "absent.gds"
-    run = start_drc(gds, "absent")
-    with pytest.raises(RulePairError):
-        finish_drc(run)
-
-
-def test_missing_or_garbled_report_raises(tmp_path):
-    run = DrcRun(tmp_path / "some.gds", "top", tmp_path, tmp_path / "log", None)
-    with pytest.raises(RulePairError):
-        report(run)
-    (tmp_path / "some_top_full.lyrdb").write_text("<report-database><categories>")
-    with pytest.raises(RulePairError):
-        read_markers(report(run))
-
+# Markers by area
 
 def test_marker_outside_every_area_raises():
     areas = [Area("left", 0, 10000), Area("right", 20000, 30000)]
     assert by_area([("NW.b1", (1.0, 0.0, 2.0, 1.0))], areas)["left"] == [("NW.b1", (1.0, 0.0, 2.0, 1.0))]
-    with pytest.raises(RulePairError):
+    with pytest.raises(DrcError):
         by_area([("NW.b1", (9.0, 0.0, 21.0, 1.0))], areas)
-    with pytest.raises(RulePairError):
+    with pytest.raises(DrcError):
         by_area([("NW.b1", (12.0, 0.0, 13.0, 1.0))], areas)
 
 

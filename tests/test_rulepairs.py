@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from lumora import rulepairs
+from lumora import kitdrc, rulepairs
 from lumora.rulepairs import Outcome, RulePairError, Slot, failures, judge
 from lumora.rules import ALSO_FLAGGED, BY_NAME, GRID, MISSES, RULES, Rule
 
@@ -169,16 +169,16 @@ STAND_IN = textwrap.dedent("""
     print({said!r})
     if {writes}:
         report = Path(options["run_dir"]) / (Path(options["path"]).stem + "_" + options["topcell"] + "_full.lyrdb")
-        report.write_text(Path({clean!r}).read_text())
+        report.write_text(Path({written!r}).read_text())
     sys.exit({code})
 """)
 
 
-def stand_in_kit(monkeypatch, code, said, writes):
+def stand_in_kit(monkeypatch, code, said, writes, report="clean.lyrdb"):
     kit = SCRATCH / "stand_in"
     drc = kit / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
     drc.mkdir(parents=True, exist_ok=True)
-    script = STAND_IN.format(said=said, writes=writes, clean=str(CASES / "clean.lyrdb"), code=code)
+    script = STAND_IN.format(said=said, writes=writes, written=str(CASES / report), code=code)
     (drc / "run_drc.py").write_text(script)
     monkeypatch.setenv("PDK_ROOT", str(kit))
     monkeypatch.setenv("PYTHON_EXE", sys.executable)
@@ -187,25 +187,28 @@ def stand_in_kit(monkeypatch, code, said, writes):
     return folder
 
 
-@pytest.mark.parametrize("code, said, writes", [
-    (2, "usage: run_drc.py", True),
-    (1, "Traceback (most recent call last):", True),
-    (1, "nothing", True),
-    (0, "nothing", True),
-    (1, rulepairs.VIOLATIONS_FOUND, False),
+@pytest.mark.parametrize("code, said, writes, report", [
+    (2, "usage: run_drc.py", True, "caught.lyrdb"),
+    (1, "Traceback (most recent call last):", True, "caught.lyrdb"),
+    (1, "nothing", True, "caught.lyrdb"),
+    (0, "nothing", True, "clean.lyrdb"),
+    (1, kitdrc.VIOLATIONS_FOUND, False, "caught.lyrdb"),
+    (1, kitdrc.VIOLATIONS_FOUND, True, "clean.lyrdb"),
+    (0, kitdrc.NO_VIOLATIONS, True, "caught.lyrdb"),
 ])
-def test_run_that_did_not_finish_raises(monkeypatch, code, said, writes):
-    folder = stand_in_kit(monkeypatch, code, said, writes)
+def test_run_that_did_not_finish_raises(monkeypatch, code, said, writes, report):
+    folder = stand_in_kit(monkeypatch, code, said, writes, report)
     with pytest.raises(RulePairError):
         rulepairs.run(folder)
 
 
-@pytest.mark.parametrize("code, said", [(1, rulepairs.VIOLATIONS_FOUND), (0, rulepairs.NO_VIOLATIONS)])
-def test_run_that_finished_returns_its_report(monkeypatch, code, said):
-    folder = stand_in_kit(monkeypatch, code, said, True)
+@pytest.mark.parametrize("code, said, report", [(1, kitdrc.VIOLATIONS_FOUND, "caught.lyrdb"),
+                                                (0, kitdrc.NO_VIOLATIONS, "clean.lyrdb")])
+def test_run_that_finished_returns_its_report(monkeypatch, code, said, report):
+    folder = stand_in_kit(monkeypatch, code, said, True, report)
     reports = rulepairs.run(folder)
-    assert [report.name for report in reports] == ["pairs_rulepairs_full.lyrdb"]
-    assert judge(reports, SLOTS)["M1.a"].missed
+    assert [path.name for path in reports] == ["pairs_rulepairs_full.lyrdb"]
+    assert judge(reports, SLOTS)["M1.a"].missed == (report == "clean.lyrdb")
 
 
 def test_kit_drc_on_every_pair():
