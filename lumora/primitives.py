@@ -171,3 +171,21 @@ def mos_strip(drawing, x, y0, width, items, poly_down=None, poly_up=None, contac
     strip.x0, strip.x1 = start, end
     drawing.rect("Activ.drawing", start, y0, end, y1)
     return strip
+
+
+def widths(sizes, *devices):
+    """One width in nm for devices that share a diffusion strip."""
+    found = {nm(sizes[device]) for device in devices}
+    if len(found) != 1:
+        raise ValueError(f"{', '.join(devices)} share a strip and must have one width, not {sorted(found)}")
+    return found.pop()
+
+
+def metal1_column(drawing, x, y0, y1, width=CONT):
+    drawing.metal1(x - width // 2, y0, x + width // 2, y1)
+
+
+def single_contact_span(low, width):
+    """Metal1 over the one Cont of a diffusion from low to low + width."""
+    middle = low + width // 2
+    return middle - CONT // 2 - M1_END, middle + CONT // 2 + M1_END

@@ -1,6 +1,6 @@
 """Row template on the kit's CoreSite: rails, ties, wells, implants and the second-supply pin."""
 
-from lumora.primitives import CONT, M1_END, M2_WIDTH, Drawing, nm
+from lumora.primitives import CONT, M2_WIDTH, Drawing
 
 SITE = 480
 HEIGHT = 3780
@@ -89,6 +89,14 @@ class RowCell(Drawing):
         self.contact(*contact)
         return contact
 
+    def check_bands(self, nmos=(), pmos=()):
+        """Every strip must lie in its band, or the row's wells and implants no longer fit it."""
+        for strips, band, kind in ((nmos, NMOS_BAND, "NMOS"), (pmos, PMOS_BAND, "PMOS")):
+            for strip in strips:
+                if strip.y0 < band[0] or strip.y1 > band[1]:
+                    raise ValueError(f"{self.cell.name}: a {kind} strip from {strip.y0} to {strip.y1} nm "
+                                     f"leaves the {kind} band {band[0]} to {band[1]} nm")
+
     def supply_pin(self, name, index):
         """Second supply on a vertical Metal2 track, stopping short of both cell edges."""
         x = track(index)
@@ -98,5 +106,3 @@ class RowCell(Drawing):
         self.pin("Metal2", name, x - half, SUPPLY_PIN_INSET, x + half, HEIGHT - SUPPLY_PIN_INSET)
         return x
 
-
-__all__ = ["RowCell", "track", "SITE", "HEIGHT", "NMOS_BAND", "PMOS_BAND", "M1_END", "nm"]

@@ -142,3 +142,29 @@ def test_strip_widths_must_agree():
 def test_unknown_cell_fails():
     with pytest.raises(KeyError):
         library.sizes("nokit_inv_1")
+
+
+@pytest.mark.parametrize("low, high, fits", [(480, 1440, True), (475, 900, False), (900, 1445, False)])
+def test_nmos_band_limits(low, high, fits):
+    from lumora.primitives import Strip
+    from lumora.template import RowCell
+    cell = RowCell("band", 4)
+    strip = Strip(y0=low, y1=high)
+    if fits:
+        cell.check_bands(nmos=(strip,))
+    else:
+        with pytest.raises(ValueError, match="NMOS band"):
+            cell.check_bands(nmos=(strip,))
+
+
+@pytest.mark.parametrize("low, high, fits", [(2060, 3300, True), (2055, 2500, False), (2500, 3305, False)])
+def test_pmos_band_limits(low, high, fits):
+    from lumora.primitives import Strip
+    from lumora.template import RowCell
+    cell = RowCell("band", 4)
+    strip = Strip(y0=low, y1=high)
+    if fits:
+        cell.check_bands(pmos=(strip,))
+    else:
+        with pytest.raises(ValueError, match="PMOS band"):
+            cell.check_bands(pmos=(strip,))

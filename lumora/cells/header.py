@@ -1,10 +1,7 @@
 """Header switch (LUHDR): PMOS fingers in a TVDD island pass TVDD to the VDD rail while SLEEP is low."""
 
-import math
-
-from lumora.cells.shifter import metal1_column, single_contact_span
-from lumora.primitives import CONT, END_DIFFUSION, M1_END, mos_strip, nm
-from lumora.template import HEIGHT, ISLAND_SIDE, ISLAND_Y, RowCell, track
+from lumora.primitives import CONT, END_DIFFUSION, M1_END, metal1_column, mos_strip, nm, single_contact_span
+from lumora.template import ISLAND_SIDE, ISLAND_Y, SITE, RowCell
 
 # Fingers fill the island. The finger is NW.c inside the island at both edges.
 FINGER_LOW = ISLAND_Y[0] + 310
@@ -60,7 +57,7 @@ def build(name, sizes):
     # SLEEP: one bar over all gates, pad and pin over a source column on a Metal2 track
     first, last = strip.gates["G0"], strip.gates[f"G{gates - 1}"]
     cell.poly(first - 65, GATE_BAR[0], last + 65, GATE_BAR[1])
-    sleep_x = next((x for x in sources if x % 480 == 0), None)
+    sleep_x = next((x for x in sources if x % SITE == 0), None)
     if sleep_x is None:
         raise ValueError(f"{name}: no source column lies on a Metal2 track for the SLEEP pin")
     cell.poly(sleep_x - PITCH // 2 - 65, PAD[0], sleep_x + PITCH // 2 + 65, PAD[1])
@@ -68,8 +65,6 @@ def build(name, sizes):
     cell.contact(sleep_x, pad_contact)
     metal1_column(cell, sleep_x, pad_contact - CONT // 2 - M1_END, SLEEP_VIA + 145)
     cell.pin("Metal1", "SLEEP", sleep_x - 105, SLEEP_VIA - 145, sleep_x + 105, SLEEP_VIA + 145)
-    if math.isclose(tvdd_x, sleep_x):
+    if tvdd_x == sleep_x:
         raise ValueError(f"{name}: TVDD and SLEEP share a Metal2 track")
-    if HEIGHT - 220 - 180 < SLEEP_VIA + 145:
-        raise ValueError(f"{name}: the SLEEP pin reaches the VDD rail")
     return cell

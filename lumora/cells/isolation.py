@@ -1,7 +1,6 @@
 """Isolation AND (LUISOLO): a NAND2 with ISO_N at the foot of the stack, then an inverter."""
 
-from lumora.cells.shifter import metal1_column, single_contact_span, widths
-from lumora.primitives import CONT, M1_END, mos_strip
+from lumora.primitives import CONT, M1_END, metal1_column, mos_strip, single_contact_span, widths
 from lumora.template import RowCell, track
 
 SITES = 5
@@ -87,4 +86,5 @@ def build(name, sizes):
         raise ValueError(f"{name}: the Y strap is off Metal2 track {Y_TRACK}")
     metal1_column(cell, y_x, n_low, p_high)
     cell.pin("Metal1", "Y", y_x - 105, Y_VIA - 145, y_x + 105, Y_VIA + 145)
+    cell.check_bands(nmos=(nmos,), pmos=(pmos,))
     return cell

@@ -1,7 +1,7 @@
 """Regulated cross-coupled level shifter (LUSHRCC), A on VDDL to Y on VDD."""
 
-from lumora.primitives import CONT, M1_END, mos_strip, nm
-from lumora.template import HEIGHT, NMOS_BAND, PMOS_BAND, RowCell, track
+from lumora.primitives import CONT, M1_END, metal1_column, mos_strip, nm, single_contact_span, widths
+from lumora.template import RowCell, track
 
 SITES = 10
 
@@ -26,24 +26,6 @@ Y_VIA = 1150
 
 # Half width of Metal1 that takes a Via1 with its endcap (V1.a, V1.c1)
 VIA_LANDING = 145
-
-
-def widths(sizes, *devices):
-    """One width in nm for devices that share a diffusion strip."""
-    found = {nm(sizes[device]) for device in devices}
-    if len(found) != 1:
-        raise ValueError(f"{', '.join(devices)} share a strip and must have one width, not {sorted(found)}")
-    return found.pop()
-
-
-def metal1_column(drawing, x, y0, y1, width=CONT):
-    drawing.metal1(x - width // 2, y0, x + width // 2, y1)
-
-
-def single_contact_span(low, width):
-    """Metal1 over the one Cont of a diffusion from low to low + width."""
-    middle = low + width // 2
-    return middle - CONT // 2 - M1_END, middle + CONT // 2 + M1_END
 
 
 def build(name, sizes):
@@ -123,7 +105,6 @@ def build(name, sizes):
 
     # A: Mn1's gate under the row to a pad on its track, then up to Mn2's source
     a_x = track(A_TRACK)
-    pad_mid = (LOW_PAD[0] + LOW_PAD[1]) // 2
     cell.poly(mn1.gates["Mn1"] - half_gate, LOW_BAR[0], a_x, LOW_BAR[1])
     cell.poly(a_x - PAD // 2, LOW_PAD[0], a_x + PAD // 2, LOW_PAD[1])
     a_contact = LOW_PAD[0] + 70 + CONT // 2
@@ -141,6 +122,5 @@ def build(name, sizes):
     cell.metal1(v_x - CONT // 2 - M1_END, low_metal[0], v_x + CONT // 2 + M1_END, low_metal[0] + 430)
     cell.via1(v_x, low_metal[0] + 215)
     cell.supply_pin("VDDL", VDDL_TRACK)
-    if pad_mid <= 0:
-        raise ValueError(f"{name}: no room for the gate pads under the NMOS row")
+    cell.check_bands(nmos=(mn1, mn2, mn3), pmos=(mp7, pull_up))
     return cell
