@@ -43,9 +43,7 @@ class RowCell(Drawing):
         self.rails()
         self.substrate_tie()
         if vdd_well:
-            self.well_tie()
-            self.rect("NWell.drawing", -NWELL_OVERHANG, NWELL_Y[0], self.width + NWELL_OVERHANG, NWELL_Y[1])
-            self.rect("pSD.drawing", -PSD_OVERHANG, PMOS_PSD_Y[0], self.width + PSD_OVERHANG, PMOS_PSD_Y[1])
+            self.vdd_well(0, self.width)
 
     def rails(self):
         self.pin("Metal1", "VSS", 0, -RAIL_HALF, self.width, RAIL_HALF, label_at=(self.width // 2, 0))
@@ -61,9 +59,23 @@ class RowCell(Drawing):
         self.rect("pSD.drawing", -PSD_OVERHANG, -TIE_PSD_HALF, self.width + PSD_OVERHANG, TIE_PSD_HALF)
         self.tie_contacts(0)
 
-    def well_tie(self):
-        self.rect("Activ.drawing", 0, WELL_TIE[0], self.width, WELL_TIE[1])
-        self.tie_contacts((WELL_TIE[0] + WELL_TIE[1]) // 2)
+    def vdd_well(self, x0, x1):
+        """The row's VDD well with its tie and the PMOS implant, from x0 to x1.
+
+        A span that starts or ends at a cell side reaches past it as the kit cells'
+        wells do; an inner end stops at x0 or x1.
+        """
+        left = x0 - NWELL_OVERHANG if x0 == 0 else x0
+        right = x1 + NWELL_OVERHANG if x1 == self.width else x1
+        self.rect("NWell.drawing", left, NWELL_Y[0], right, NWELL_Y[1])
+        self.rect("pSD.drawing", x0 - PSD_OVERHANG if x0 == 0 else x0, PMOS_PSD_Y[0],
+                  x1 + PSD_OVERHANG if x1 == self.width else x1, PMOS_PSD_Y[1])
+        tie = (x0 if x0 == 0 else x0 + NWELL_OVERHANG, x1 if x1 == self.width else x1 - NWELL_OVERHANG)
+        self.rect("Activ.drawing", tie[0], WELL_TIE[0], tie[1], WELL_TIE[1])
+        for index in range(self.sites):
+            x = index * SITE + SITE // 2
+            if tie[0] + CONT // 2 + 70 <= x <= tie[1] - CONT // 2 - 70:
+                self.contact(x, (WELL_TIE[0] + WELL_TIE[1]) // 2)
 
     def to_rail(self, x, y, rail):
         """Metal1 from a contact column at x (top or bottom end y) to a rail."""
