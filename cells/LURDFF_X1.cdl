@@ -43,10 +43,10 @@ MMP15 bal baln TVDD TVDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MMN16 baln bal VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MMP16 baln bal TVDD TVDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * balloon write
-MMN17 bal SAVE save1 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MMN18 save1 s1 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MMN19 baln SAVE save2 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MMN20 save2 s2 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MMN17 bal SAVE save1 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MMN18 save1 s1 VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MMN19 baln SAVE save2 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MMN20 save2 s2 VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 * slave restore
 MMN21 s1 RESTORE restore1 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 MMN22 restore1 bal VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1

@@ -85,19 +85,22 @@ class RowCell(Drawing):
         else:
             self.metal1(x - half, y, x + half, HEIGHT)
 
-    def island(self, x0, x1, tie_width=300):
+    def island(self, x0, x1, tie_width=300, tie_y=None):
         """TVDD NWell island from x0 to x1 with its N+ tie at the left end.
 
         Returns the tie's contact (x, y). The cell must have no VDD well, because
-        a VDD well above the island would sit closer than NW.b1 allows.
+        a VDD well above the island would sit closer than NW.b1 allows. tie_y gives
+        the tie diffusion's y range when it must not fill the island's height.
         """
         if x0 < ISLAND_SIDE or x1 > self.width - ISLAND_SIDE:
             raise ValueError(f"{self.cell.name}: an island must stay {ISLAND_SIDE} nm inside both cell sides")
         low, high = ISLAND_Y
         self.rect("NWell.drawing", x0, low, x1, high)
-        tie = (low + ISLAND_TIE_IN, high - ISLAND_TIE_IN)
-        self.rect("Activ.drawing", x0 + ISLAND_TIE_IN, tie[0] + 70, x0 + ISLAND_TIE_IN + tie_width, tie[1] - 70)
-        contact = (x0 + ISLAND_TIE_IN + tie_width // 2, (low + high) // 2)
+        tie = tie_y or (low + ISLAND_TIE_IN + 70, high - ISLAND_TIE_IN - 70)
+        if tie[0] < low + ISLAND_TIE_IN or tie[1] > high - ISLAND_TIE_IN:
+            raise ValueError(f"{self.cell.name}: the island tie must stay NW.e inside the island")
+        self.rect("Activ.drawing", x0 + ISLAND_TIE_IN, tie[0], x0 + ISLAND_TIE_IN + tie_width, tie[1])
+        contact = (x0 + ISLAND_TIE_IN + tie_width // 2, (tie[0] + tie[1]) // 2)
         self.contact(*contact)
         return contact
 
