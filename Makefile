@@ -6,7 +6,7 @@ export PDK_ROOT
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := LUSHRCC_X1 LUISOLO_X1 LUHDR_X4
+CELLS := LUSHRCC_X1 LUISOLO_X1 LUHDR_X4 LURDFF_X1
 
 .PHONY: all views test unit signoff lock clean update-views
 

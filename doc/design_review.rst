@@ -40,7 +40,8 @@ and names what will cover it.
        VDD rail through the PMOS channels and so never applies NW.b1 to a
        neighbour's well: a well pushed 0.02 um into the cell raises nothing.
        That case is a listed miss, and our net-blind clearance check
-       (lumora.islands) catches it. Open for LURDFF_X1.
+       (lumora.islands) catches it. LURDFF_X1 is in the same rows and passes
+       both.
    * - 3
      - Two island cells that share a VSS rail face each other 0.78 um apart. The
        abutment array takes their TVDD pins as two nets and asks for 1.80 um
@@ -52,7 +53,9 @@ and names what will cover it.
        with the TVDD pins strapped stands in.
      - signoff's abutment check, in which LUHDR_X4 meets itself flipped across
        a VSS rail and passes with TVDD ``joined``, so no 'tool:' row was needed.
-       Open for LURDFF_X1, which is not drawn yet.
+       LURDFF_X1 passes the same way, facing itself and LUHDR_X4, and
+       tests/test_island.py runs the kit's DRC clean on both pairs with their
+       TVDD pins strapped.
    * - 4
      - Within 50 um2 the header drops 52.7 mV at 150 uA at ss against a 54 mV
        limit before any wiring, and 5.9 % at the 180 uA that the same load draws
@@ -83,7 +86,8 @@ and names what will cover it.
        VDDL and TVDD on one track: the pins keep the 0.21 um Metal2 space and
        the kit's DRC is clean. A full-height pin that touches is reported by
        the test's geometric check, which the kit's DRC alone does not flag.
-       Open for LURDFF_X1 and the routed block's LVS.
+       LURDFF_X1 under LUSHRCC_X1 passes the same test. Open for the routed
+       block's LVS.
    * - 7
      - At the RCC's device sizes the DCVS baseline stays stuck at vddl 0.6 V
        (tt) and 0.54 V (ss), while signoff's logic check drives A at the
@@ -125,7 +129,8 @@ and names what will cover it.
        sg13g2_dfrbp_1, so one site is left for the retention logic.
      - medium
      - The area limit is 100 um2.
-     - Open, the goal ``LURDFF_X1.area_um2``.
+     - The goal ``LURDFF_X1.area_um2`` is met at 94.349 um2: a 15.46 um flop
+       core and a 9.5 um balloon block around the island.
    * - 12
      - The retention bench can pass a flop whose SAVE or RESTORE writes only one
        of the two values. Without mismatch the slave and the balloon always power

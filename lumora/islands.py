@@ -11,6 +11,7 @@ import klayout.db as db
 
 from lumora.layers import layer
 from lumora.rules import rule
+from lumora.template import ISLAND_Y
 
 NM = 1000
 
@@ -44,10 +45,16 @@ def wells(layout, top, island_cells):
     if index is None:
         raise IslandError("the layout has no NWell")
     islands, others = db.Region(), db.Region(top.shapes(index))
+    zone = db.Box(-10 ** 9, round(ISLAND_Y[0] / NM / layout.dbu), 10 ** 9, round(ISLAND_Y[1] / NM / layout.dbu))
     for instance in top.each_inst():
         child = instance.cell
-        placed = db.Region(child.begin_shapes_rec(index)).transformed(instance.cplx_trans)
-        (islands if child.name in island_cells else others).insert(placed)
+        drawn = db.Region(child.begin_shapes_rec(index)).merged()
+        if child.name in island_cells:
+            # an island cell's wells in the island zone are islands, any other is its VDD well
+            islands.insert(drawn.inside(db.Region(zone)).transformed(instance.cplx_trans))
+            others.insert(drawn.not_inside(db.Region(zone)).transformed(instance.cplx_trans))
+        else:
+            others.insert(drawn.transformed(instance.cplx_trans))
     if islands.is_empty():
         raise IslandError(f"no instance of {', '.join(island_cells)} with a well in {top.name}")
     return islands.merged(), others.merged()

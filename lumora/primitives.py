@@ -189,3 +189,86 @@ def single_contact_span(low, width):
     """Metal1 over the one Cont of a diffusion from low to low + width."""
     middle = low + width // 2
     return middle - CONT // 2 - M1_END, middle + CONT // 2 + M1_END
+
+
+ACTIV_PAST_GATE = nm(rule("Act.c"))
+
+
+def stepped_strip(drawing, items, low=None, high=None, poly_down=None, poly_up=None, contact_span=None):
+    """Draw a diffusion strip whose gates may differ in width, at given x positions.
+
+    items is a sequence of ("c", name, x) for a contacted node and ("g", name, x, width)
+    for a gate; two gates in a row share an uncontacted node, which must keep one width.
+    Widths line up on low (an NMOS strip, bottom edge) or on high (a PMOS strip, top
+    edge). A node's contacts fit its narrower side, and the diffusion steps at its centre.
+    """
+    if (low is None) == (high is None):
+        raise ValueError("a stepped strip lines up on exactly one of low and high")
+    poly_down, poly_up, contact_span = poly_down or {}, poly_up or {}, contact_span or {}
+    if items[0][0] != "c" or items[-1][0] != "c":
+        raise ValueError("a strip must start and end on a contacted node")
+
+    def edges(width):
+        return (low, low + width) if low is not None else (high - width, high)
+
+    strip = Strip()
+    gates = [index for index, item in enumerate(items) if item[0] == "g"]
+    bottoms, tops = [], []
+    for index in gates:
+        _, name, x, width = items[index]
+        before, after = items[index - 1], items[index + 1]
+        left = before[2] if before[0] == "c" else (before[2] + x) // 2
+        right = after[2] if after[0] == "c" else (after[2] + x) // 2
+        if before[0] == "c" and x - before[2] < CONT // 2 + CONT_TO_GATE + GATE_LENGTH // 2:
+            raise ValueError(f"gate {name} is too close to contact {before[1]}")
+        if before[0] == "g":
+            if x - before[2] < GATE_LENGTH + GATE_SPACE:
+                raise ValueError(f"gates {before[1]} and {name} are too close")
+            if before[3] != width:
+                raise ValueError(f"gates {before[1]} and {name} share an uncontacted node and must have one width")
+        if after[0] == "c" and after[2] - x < CONT // 2 + CONT_TO_GATE + GATE_LENGTH // 2:
+            raise ValueError(f"gate {name} is too close to contact {after[1]}")
+        if index == 1:
+            left -= CONT // 2 + CONT_IN_ACTIV
+        elif before[0] == "c" and width > items[index - 2][3]:
+            left = min(left, x - GATE_LENGTH // 2 - ACTIV_PAST_GATE)
+        if index == len(items) - 2:
+            right += CONT // 2 + CONT_IN_ACTIV
+        elif after[0] == "c" and width > items[index + 2][3]:
+            right = max(right, x + GATE_LENGTH // 2 + ACTIV_PAST_GATE)
+        y0, y1 = edges(width)
+        drawing.rect("Activ.drawing", left, y0, right, y1)
+        bottoms.append(y0)
+        tops.append(y1)
+        strip.gates[name] = x
+        drawing.poly(x - GATE_LENGTH // 2, min(poly_down.get(name, y0 - ENDCAP), y0 - ENDCAP),
+                     x + GATE_LENGTH // 2, max(poly_up.get(name, y1 + ENDCAP), y1 + ENDCAP))
+
+    for index, item in enumerate(items):
+        if item[0] != "c":
+            continue
+        _, name, x = item
+        neighbours = [items[other][3] for other in (index - 1, index + 1) if 0 <= other < len(items)]
+        rows = contact_rows(*edges(min(neighbours)))
+        for row in rows:
+            drawing.contact(x, row)
+        strip.contacts[name] = x
+        y0, y1 = contact_span.get(name, (rows[0] - CONT // 2 - M1_END, rows[-1] + CONT // 2 + M1_END))
+        drawing.metal1(x - CONT // 2, y0, x + CONT // 2, y1)
+
+    strip.x0 = items[0][2] - CONT // 2 - CONT_IN_ACTIV
+    strip.x1 = items[-1][2] + CONT // 2 + CONT_IN_ACTIV
+    strip.y0, strip.y1 = min(bottoms), max(tops)
+    return strip
+
+
+def poly_bar(drawing, x, levels):
+    """A vertical poly jumper at x with a contacted pad at each level; pads one level apart merge."""
+    half = POLY_PAD // 2
+    levels = sorted(levels)
+    drawing.poly(x - GATE_LENGTH // 2, levels[0], x + GATE_LENGTH // 2, levels[-1])
+    for level in levels:
+        drawing.poly_contact(x, level)
+    for lower, upper in zip(levels, levels[1:]):
+        if upper - lower - 2 * half < GATE_SPACE:
+            drawing.poly(x - half, lower, x + half, upper)

@@ -11,7 +11,8 @@ from lumora.template import HEIGHT, SITE
 UM = 1000
 
 
-ISLAND_CELLS = ("LUHDR_X4",)
+ISLAND_CELLS = ("LUHDR_X4", "LURDFF_X1")
+FINGER_TABLES = ("LUHDR_X4",)
 
 
 def devices(name):
@@ -36,7 +37,7 @@ def shapes(cell, name):
 def sized_schematics():
     with open(library.CELLS / "sizes.toml", "rb") as file:
         names = tomllib.load(file)
-    return [name for name in names if name not in ISLAND_CELLS and (library.CELLS / f"{name}.cdl").exists()]
+    return [name for name in names if name not in FINGER_TABLES and (library.CELLS / f"{name}.cdl").exists()]
 
 
 @pytest.mark.parametrize("name", sized_schematics())
@@ -91,13 +92,19 @@ def test_row_template(name):
     assert [(round(b[0][1], 3), round(b[1][1], 3)) for b in rails] == [(-0.22, 0.22), (3.56, 4.0)]
     wells = [(round(w[0][0], 3), round(w[0][1], 3), round(w[1][0], 3), round(w[1][1], 3))
              for w in shapes(cell, "NWell.drawing")]
-    if name in ISLAND_CELLS:
+    if name == "LUHDR_X4":
         assert wells == [(2.1, 0.39, round(width - 2.1, 3), 1.59)]
+    elif name in ISLAND_CELLS:
+        # a VDD well from the left side, then the island NW.b1 beyond it and 2.10 um inside the right side
+        vdd, island = sorted(wells, key=lambda well: well[1], reverse=True)
+        assert vdd[0] == -0.24 and (vdd[1], vdd[3]) == (1.75, 4.17)
+        assert (island[1], island[3]) == (0.39, 1.59)
+        assert island[0] >= vdd[2] + 1.8 - 1e-9 and island[2] <= width - 2.1 + 1e-9
     else:
         assert wells == [(-0.24, 1.75, round(width + 0.24, 3), 4.17)]
 
 
-@pytest.mark.parametrize("name, supply", [("LUSHRCC_X1", "VDDL"), ("LUHDR_X4", "TVDD")])
+@pytest.mark.parametrize("name, supply", [("LUSHRCC_X1", "VDDL"), ("LUHDR_X4", "TVDD"), ("LURDFF_X1", "TVDD")])
 def test_second_supply_pin_stops_inside_the_cell(name, supply):
     cell = library.generate(name)
     pins = shapes(cell, "Metal2.pin")
@@ -110,7 +117,8 @@ def test_second_supply_pin_stops_inside_the_cell(name, supply):
 
 
 @pytest.mark.parametrize("name, pins", [("LUSHRCC_X1", {"A", "Y"}), ("LUISOLO_X1", {"A", "ISO_N", "Y"}),
-                                        ("LUHDR_X4", {"SLEEP"})])
+                                        ("LUHDR_X4", {"SLEEP"}),
+                                        ("LURDFF_X1", {"D", "CLK", "RESET_B", "SAVE", "RESTORE", "Q", "Q_N"})])
 def test_signal_pins_reach_a_metal2_track(name, pins):
     cell = library.generate(name)
     number, datatype = layer("Metal1.text")
@@ -144,27 +152,17 @@ def test_unknown_cell_fails():
         library.sizes("nokit_inv_1")
 
 
-@pytest.mark.parametrize("low, high, fits", [(480, 1440, True), (475, 900, False), (900, 1445, False)])
-def test_nmos_band_limits(low, high, fits):
+@pytest.mark.parametrize("kind, low, high, fits", [
+    ("nmos", 480, 1440, True), ("nmos", 475, 900, False), ("nmos", 900, 1445, False),
+    ("pmos", 2060, 3300, True), ("pmos", 2055, 2500, False), ("pmos", 2500, 3305, False),
+])
+def test_band_limits(kind, low, high, fits):
     from lumora.primitives import Strip
     from lumora.template import RowCell
     cell = RowCell("band", 4)
-    strip = Strip(y0=low, y1=high)
+    strips = {kind: (Strip(y0=low, y1=high),)}
     if fits:
-        cell.check_bands(nmos=(strip,))
+        cell.check_bands(**strips)
     else:
-        with pytest.raises(ValueError, match="NMOS band"):
-            cell.check_bands(nmos=(strip,))
-
-
-@pytest.mark.parametrize("low, high, fits", [(2060, 3300, True), (2055, 2500, False), (2500, 3305, False)])
-def test_pmos_band_limits(low, high, fits):
-    from lumora.primitives import Strip
-    from lumora.template import RowCell
-    cell = RowCell("band", 4)
-    strip = Strip(y0=low, y1=high)
-    if fits:
-        cell.check_bands(pmos=(strip,))
-    else:
-        with pytest.raises(ValueError, match="PMOS band"):
-            cell.check_bands(pmos=(strip,))
+        with pytest.raises(ValueError, match=f"{kind.upper()} band"):
+            cell.check_bands(**strips)

@@ -19,6 +19,8 @@ from lumora.template import HEIGHT, ISLAND_SIDE, SUPPLY_PIN_INSET, track
 RUN_FOLDER = library.ROOT / "build" / "islandtest"
 NM = 1000
 HEADER = "LUHDR_X4"
+FLOP = "LURDFF_X1"
+ISLAND_CELLS = (HEADER, FLOP)
 SHIFTER = "LUSHRCC_X1"
 NEIGHBOURS = ("sg13g2_o21ai_1", "sg13g2_slgcp_1", "sg13g2_dlhq_1")
 ROW_BELOW = ("sg13g2_dlhq_1", "sg13g2_decap_8", "sg13g2_slgcp_1", "sg13g2_decap_4", "sg13g2_o21ai_1")
@@ -36,7 +38,8 @@ def kit_gds():
 @pytest.fixture(scope="module")
 def sources():
     folder = RUN_FOLDER / "cells"
-    return [library.write_gds(HEADER, folder), library.write_gds(SHIFTER, folder), kit_gds()]
+    return [library.write_gds(HEADER, folder), library.write_gds(FLOP, folder), library.write_gds(SHIFTER, folder),
+            kit_gds()]
 
 
 @pytest.fixture(scope="module")
@@ -109,11 +112,11 @@ def metal2(x0, y0, x1, y1):
 
 
 def island_row(x, widths):
-    """Headers between the kit neighbours, both ways round, with kit rows above and below."""
+    """Island cells between the kit neighbours, both ways round, with kit rows above and below."""
     middle = [(HEADER, False)]
     for name in NEIGHBOURS:
         for mirror in (False, True):
-            middle += [(name, mirror), (HEADER, False)]
+            middle += [(name, mirror), (FLOP, False), (name, mirror), (HEADER, False)]
     placements, end = row(middle, x, 0, widths)
     below, _ = row(filled(ROW_BELOW, end - x, widths), x, -HEIGHT, widths, flip=True)
     above, _ = row(filled(ROW_ABOVE, end - x, widths), x, HEIGHT, widths, flip=True)
@@ -126,19 +129,30 @@ def island_row(x, widths):
     return placements + below + above
 
 
-def facing_headers(x, strapped=True):
-    """Two headers across a shared VSS rail, TVDD pins joined over the rail when strapped."""
-    placements = [Placement(HEADER, x / NM, 0), Placement(HEADER, x / NM, -HEIGHT / NM, flip=True)]
-    pin = x + track(TVDD_TRACK)
+def tvdd_track(name):
+    """x of a cell's TVDD Metal2 pin, in nm from its origin."""
+    number, datatype = layer("Metal2.pin")
+    pins = [polygon.bounding_box() for polygon in library.generate(name).polygons
+            if (polygon.layer, polygon.datatype) == (number, datatype)]
+    if len(pins) != 1:
+        raise ValueError(f"{name} has {len(pins)} Metal2 pins, not one")
+    (x0, _), (x1, _) = pins[0]
+    return round((x0 + x1) / 2 * NM)
+
+
+def facing_headers(x, strapped=True, upper=HEADER, lower=HEADER):
+    """Two island cells across a shared VSS rail, TVDD pins joined over the rail when strapped."""
+    placements = [Placement(upper, x / NM, 0), Placement(lower, x / NM, -HEIGHT / NM, flip=True)]
+    pins = sorted((x + tvdd_track(upper), x + tvdd_track(lower)))
     half = round(rule("M2.a") * NM) // 2
-    shapes = [metal2(pin - half, -2 * SUPPLY_PIN_INSET, pin + half, 2 * SUPPLY_PIN_INSET)] if strapped else []
-    return placements, shapes
+    strap = metal2(pins[0] - half, -2 * SUPPLY_PIN_INSET, pins[1] + half, 2 * SUPPLY_PIN_INSET)
+    return placements, [strap] if strapped else []
 
 
-def stacked_supplies(x):
-    """A shifter over a flipped header, VDDL and TVDD pins on one Metal2 track."""
+def stacked_supplies(x, lower=HEADER):
+    """A shifter over a flipped island cell, VDDL and TVDD pins on one Metal2 track."""
     return [Placement(SHIFTER, x / NM, 0),
-            Placement(HEADER, (x + track(VDDL_TRACK) - track(TVDD_TRACK)) / NM, -HEIGHT / NM, flip=True)]
+            Placement(lower, (x + track(VDDL_TRACK) - tvdd_track(lower)) / NM, -HEIGHT / NM, flip=True)]
 
 
 @dataclass(frozen=True)
@@ -158,15 +172,26 @@ def clean_layout(sources, widths):
     areas = [Area("island row", -SPACING // 2, end + SPACING // 2)]
 
     x = end + SPACING
-    pair, strap = facing_headers(x)
-    placements += pair
-    areas.append(Area("strapped headers", x - SPACING // 2, x + widths[HEADER] + SPACING // 2))
+    straps = []
+    for name, upper, lower in (("strapped headers", HEADER, HEADER), ("strapped flops", FLOP, FLOP),
+                               ("strapped header over flop", HEADER, FLOP)):
+        pair, strap = facing_headers(x, upper=upper, lower=lower)
+        placements += pair
+        straps += strap
+        span = max(widths[upper], widths[lower])
+        areas.append(Area(name, x - SPACING // 2, x + span + SPACING // 2))
+        x += span + SPACING
 
-    x += widths[HEADER] + SPACING
-    placements += stacked_supplies(x)
-    areas.append(Area("stacked supplies", x - SPACING // 2, x + widths[SHIFTER] + SPACING // 2))
+    for name, lower in (("stacked supplies", HEADER), ("stacked flop supplies", FLOP)):
+        shift = x - min(0, track(VDDL_TRACK) - tvdd_track(lower))
+        stacked = stacked_supplies(shift, lower)
+        placements += stacked
+        left = min(round(p.x * NM) for p in stacked)
+        right = max(round(p.x * NM) + widths[p.cell] for p in stacked)
+        areas.append(Area(name, left - SPACING // 2, right + SPACING // 2))
+        x = right + SPACING
 
-    path = place(RUN_FOLDER / "clean.gds", "islandtest_clean", placements, sources, shapes=strap)
+    path = place(RUN_FOLDER / "clean.gds", "islandtest_clean", placements, sources, shapes=straps)
     return path, areas
 
 
@@ -234,9 +259,10 @@ def test_island_rows_pass_the_kit_drc(drc):
     assert not areas["island row"], listed(areas["island row"])
 
 
-def test_strapped_headers_pass_the_kit_drc(drc):
+@pytest.mark.parametrize("area", ["strapped headers", "strapped flops", "strapped header over flop"])
+def test_strapped_island_cells_pass_the_kit_drc(drc, area):
     _, areas = drc["clean"]
-    assert not areas["strapped headers"], listed(areas["strapped headers"])
+    assert not areas[area], listed(areas[area])
 
 
 # Islands of two nets
@@ -269,7 +295,7 @@ def test_own_clearance_catches_a_well_too_close(drc):
 
 def test_own_clearance_passes_the_abutted_rows(drc):
     path, _ = drc["clean"]
-    assert islands.clearances(path, "islandtest_clean", [HEADER]) == []
+    assert islands.clearances(path, "islandtest_clean", ISLAND_CELLS) == []
 
 
 def well_pair(path, gap, other_is_island):
@@ -277,7 +303,7 @@ def well_pair(path, gap, other_is_island):
     library_ = gdstk.Library(unit=1e-6, precision=1e-9)
     number, datatype = layer("NWell.drawing")
     island = library_.new_cell("ISLAND")
-    island.add(gdstk.rectangle((0, 0), (2, 1.2), layer=number, datatype=datatype))
+    island.add(gdstk.rectangle((0, 0.39), (2, 1.59), layer=number, datatype=datatype))
     other = library_.new_cell("OTHER")
     other.add(gdstk.rectangle((0, 0), (1, 1.2), layer=number, datatype=datatype))
     top = library_.new_cell("TOP")
@@ -294,6 +320,29 @@ def well_pair(path, gap, other_is_island):
 def test_clearance_limits(tmp_path, gap, other_is_island, expected):
     path = well_pair(tmp_path / "pair.gds", gap, other_is_island)
     assert {name for name, _, _ in islands.clearances(path, "TOP", ["ISLAND"])} == expected
+
+
+@pytest.mark.parametrize("gap, expected", [(1795, set()), (1785, {"NW.b1"})])
+def test_vdd_well_of_an_island_cell_is_not_an_island(tmp_path, gap, expected):
+    """A kit well may abut an island cell's own VDD well, but not come near its island.
+
+    The kit well on the right starts 0.16 um above the island, so a gap of 1.795 um
+    is 1.802 um corner to corner and 1.785 um is 1.792 um.
+    """
+    library_ = gdstk.Library(unit=1e-6, precision=1e-9)
+    number, datatype = layer("NWell.drawing")
+    flop = library_.new_cell("FLOP")
+    flop.add(gdstk.rectangle((0, 1.75), (4, 4.17), layer=number, datatype=datatype))
+    flop.add(gdstk.rectangle((5.8, 0.39), (8, 1.59), layer=number, datatype=datatype))
+    kit = library_.new_cell("KIT")
+    kit.add(gdstk.rectangle((0, 1.75), (1, 4.17), layer=number, datatype=datatype))
+    top = library_.new_cell("TOP")
+    top.add(gdstk.Reference(flop, (0, 0)))
+    top.add(gdstk.Reference(kit, (-1, 0)))
+    top.add(gdstk.Reference(kit, (8 + gap / NM, 0)))
+    path = tmp_path / "flop.gds"
+    library_.write_gds(path)
+    assert {name for name, _, _ in islands.clearances(path, "TOP", ["FLOP"])} == expected
 
 
 def test_clearance_of_a_missing_or_garbled_layout_raises(tmp_path):
@@ -404,20 +453,21 @@ def test_stacked_pins_keep_the_metal2_space(drc):
     assert supply_clashes(path) == []
 
 
-def test_stacked_supplies_pass_the_kit_drc(drc):
+@pytest.mark.parametrize("area", ["stacked supplies", "stacked flop supplies"])
+def test_stacked_supplies_pass_the_kit_drc(drc, area):
     _, areas = drc["clean"]
-    assert not areas["stacked supplies"], listed(areas["stacked supplies"])
+    assert not areas[area], listed(areas[area])
 
 
 @pytest.mark.parametrize("low, high, finding", [
     (0, HEIGHT, "under M2.b"),
     (-SUPPLY_PIN_INSET, HEIGHT + SUPPLY_PIN_INSET, "short"),
-], ids=["to_the_cell_edges", "onto_the_header_pin"])
+], ids=["to_the_cell_edges", "onto_the_island_cell_pin"])
 def test_full_height_pin_is_reported(drc, tmp_path, low, high, finding):
     path, _ = drc["clean"]
     copy = extend_pin(path, tmp_path / "full_height.gds", SHIFTER, "VDDL", low, high)
     problems = supply_clashes(copy)
-    assert len(problems) == 1 and finding in problems[0], problems
+    assert len(problems) == 2 and all(finding in problem for problem in problems), problems
 
 
 def pin_pair(path, gap):

@@ -29,6 +29,8 @@ VIA_SHORT = 105
 @dataclass
 class Block:
     end: int
+    right: int
+    island_x1: int
     tvdd_x: int
     pins: dict
 
@@ -120,7 +122,7 @@ def block(cell, sizes, start, well_end, s1, s2):
     # diffusion up to the jog level, joined where one net meets itself
     # s1 is the leftmost contact, so it climbs to its track in Metal1 alone
     s1_column = contacts["A.s1"]
-    cell.metal1(s1_column - half, ROW_MIDDLE - half - M1_END, s1_column + half, TRACKS["s1"])
+    cell.metal1(s1_column - half, ROW_MIDDLE - half - M1_END, s1_column + half, TRACKS["s1"] + half)
     groups = {
         "bal_left": ["B.bal", "P.bal"], "baln_mid": ["P.baln", "N.baln"],
         "bal_right": ["N.bal"], "baln_right": ["C.baln"], "s2": ["D.s2"],
@@ -168,6 +170,8 @@ def block(cell, sizes, start, well_end, s1, s2):
         points = pads.get(net, []) + risers.get(net, []) + ([joins[net]] if net in joins else [])
         y = TRACKS[net]
         left, right = min(points) - VIA_LONG, max(points) + VIA_LONG
+        if net == "s1":
+            left = s1_column - half
         for other, (other_left, other_right, other_y) in spans.items():
             if other_y == y and left < other_right + nm(rule("M1.b")) and other_left < right + nm(rule("M1.b")):
                 raise ValueError(f"{net} and {other} overlap on their shared track")
@@ -186,7 +190,8 @@ def block(cell, sizes, start, well_end, s1, s2):
     tvdd_x = free_track((bar[0] + bar[1]) // 2, taken, bar[0], bar[1])
     cell.supply_pin("TVDD", tvdd_x // SITE)
     cell.check_bands(nmos=strips)
-    return Block(end, tvdd_x, pins)
+    right = max([end] + [span[1] for span in spans.values()] + [jog[1] for jog in jogs])
+    return Block(end, right, island_x1, tvdd_x, pins)
 
 
 # the net on each gate

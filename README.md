@@ -38,7 +38,7 @@ signoff/pending with its reason, and the list must be empty before a release.
 | LUSHRCC_X1 | Y = A, from VDDL to VDD | VDD rail, VDDL Metal2 pin, VSS | 18.144 um2 | drawn checks pass |
 | LUISOLO_X1 | Y = A & ISO_N, clamps low | VDD rail, VSS | 9.072 um2 | drawn checks pass |
 | LUHDR_X4 | VDD = TVDD while SLEEP is low | TVDD Metal2 pin, VDD rail (switched), VSS | 59.875 um2 | drawn checks pass, bench not written |
-| LURDFF_X1 | D flop with SAVE and RESTORE | VDD rail, TVDD pin, VSS | | schematic written, not drawn |
+| LURDFF_X1 | D flop with SAVE and RESTORE | VDD rail, TVDD Metal2 pin, VSS | 94.349 um2 | drawn checks pass, bench not written |
 
 The areas are those of `signoff run signoff/lumora.toml` on the current sources.
 
@@ -49,8 +49,9 @@ The areas are those of `signoff run signoff/lumora.toml` on the current sources.
 | lumora/layers.py | kit layers read by name from sg13g2.lyp |
 | lumora/rules.py, lumora/rulepairs.py | rule table and its pair test against the kit's DRC deck |
 | lumora/primitives.py, lumora/template.py | MOS strips, contacts, vias, pins; the row template |
-| lumora/cells/ | one layout generator per family |
+| lumora/cells/ | one layout generator per family (the retention flop is its core in flop.py and its balloon block in balloon.py) |
 | lumora/lef.py, lumora/library.py | LEF writer; the build of every cell's views |
+| lumora/kitdrc.py | the kit's DRC runner and report reader |
 | lumora/assembly.py, lumora/islands.py | cells placed together for layout tests; well clearance around TVDD islands |
 | cells/ | CDL schematics, sizes.toml, cells.toml (pins) |
 | views/lef/ | committed LEF views, refreshed by `make update-views` |
