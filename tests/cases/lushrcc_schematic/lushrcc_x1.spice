@@ -1,6 +1,6 @@
 * LUSHRCC_X1 schematic netlist
 
-.subckt LUSHRCC_X1 A Y VDDL VDD VSS
+.subckt LUSHRCC_X1 A Y VDD VDDL VSS
 + wn1=0.60u wn2=0.60u wn3=0.30u wp12=0.30u wp34=0.30u wp56=0.30u wp7=0.50u
 
 * left branch

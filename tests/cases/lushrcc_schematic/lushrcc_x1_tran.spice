@@ -22,7 +22,7 @@ Vvddldrv vddldrv 0 {vddl}
 * input driver and load
 Vin in 0 pulse(0 {vddl} {period/2} 1n 1n {period/2-1n} {period})
 Xdrive a in vddldrv 0 sg13g2_inv_1
-Xshift a y vddl vdd 0 LUSHRCC_X1 wn1={wn1} wn2={wn2} wn3={wn3}
+Xshift a y vdd vddl 0 LUSHRCC_X1 wn1={wn1} wn2={wn2} wn3={wn3}
 + wp12={wp12} wp34={wp34} wp56={wp56} wp7={wp7}
 Xload yb y vddload 0 sg13g2_inv_1
 
