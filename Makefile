@@ -1,8 +1,9 @@
 # Lumora: build the cells' views into build/, test them, sign them off.
-# The kit is found through PDK_ROOT.
+# The kit is found through PDK_ROOT, and the kit platform's power grid through FLOW_HOME.
 
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python

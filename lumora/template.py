@@ -1,6 +1,7 @@
 """Row template on the kit's CoreSite: rails, ties, wells, implants and the second-supply pin."""
 
-from lumora.primitives import CONT, M2_WIDTH, Drawing
+from lumora.primitives import CONT, M2_WIDTH, Drawing, nm
+from lumora.rules import rule
 
 SITE = 480
 HEIGHT = 3780
@@ -12,7 +13,12 @@ NWELL_Y = (1750, 4170)
 NWELL_OVERHANG = 240
 PSD_OVERHANG = 70
 PMOS_PSD_Y = (1760, 3600)
-SUPPLY_PIN_INSET = 105
+
+# Where a power stripe crosses a rail, pdngen drops a via stack whose Metal2 pad is
+# 0.29 um tall and centred on the rail. Every Metal2 shape of a cell keeps M2.b from
+# that pad, or a supply pin merges with it wherever the placer puts the cell.
+GRID_PAD_REACH = 145
+METAL2_INSET = GRID_PAD_REACH + nm(rule("M2.b"))
 
 # Bands in which the generators place devices: the NMOS band keeps pSD.j from the
 # substrate tie implant and NW.d from the well, the PMOS band keeps NW.c and pSD.i.
@@ -44,6 +50,19 @@ class RowCell(Drawing):
         self.substrate_tie()
         if vdd_well:
             self.vdd_well(0, self.width)
+
+    def keep_inset(self, name, low, high):
+        if name.startswith("Metal2.") and (low < METAL2_INSET or high > HEIGHT - METAL2_INSET):
+            raise ValueError(f"{self.cell.name}: a {name} shape from y {low} to {high} nm comes within "
+                             f"{METAL2_INSET} nm of a cell edge, where the grid's via pads reach")
+
+    def rect(self, name, x0, y0, x1, y1):
+        self.keep_inset(name, y0, y1)
+        super().rect(name, x0, y0, x1, y1)
+
+    def polygon(self, name, points):
+        self.keep_inset(name, min(y for _, y in points), max(y for _, y in points))
+        super().polygon(name, points)
 
     def rails(self):
         self.pin("Metal1", "VSS", 0, -RAIL_HALF, self.width, RAIL_HALF, label_at=(self.width // 2, 0))
@@ -113,11 +132,11 @@ class RowCell(Drawing):
                                      f"leaves the {kind} band {band[0]} to {band[1]} nm")
 
     def supply_pin(self, name, index):
-        """Second supply on a vertical Metal2 track, stopping short of both cell edges."""
+        """Second supply on a vertical Metal2 track, as tall as the Metal2 inset allows."""
         x = track(index)
         if not 0 < x < self.width:
             raise ValueError(f"{self.cell.name}: Metal2 track {index} is not inside the cell")
         half = M2_WIDTH // 2
-        self.pin("Metal2", name, x - half, SUPPLY_PIN_INSET, x + half, HEIGHT - SUPPLY_PIN_INSET)
+        self.pin("Metal2", name, x - half, METAL2_INSET, x + half, HEIGHT - METAL2_INSET)
         return x
 

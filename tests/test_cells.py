@@ -6,7 +6,7 @@ import pytest
 
 from lumora import library
 from lumora.layers import layer
-from lumora.template import HEIGHT, SITE
+from lumora.template import HEIGHT, METAL2_INSET, SITE
 
 UM = 1000
 
@@ -110,7 +110,7 @@ def test_second_supply_pin_stops_inside_the_cell(name, supply):
     pins = shapes(cell, "Metal2.pin")
     assert len(pins) == 1
     (x0, y0), (x1, y1) = pins[0]
-    assert round(y0, 3) == 0.105 and round(y1, 3) == round(HEIGHT / UM - 0.105, 3)
+    assert round(y0 * UM) == METAL2_INSET and round(y1 * UM) == HEIGHT - METAL2_INSET
     assert round((x0 + x1) / 2 * UM) % SITE == 0
     labels = [label.text for label in cell.labels if (label.layer, label.texttype) == layer("Metal2.text")]
     assert labels == [supply]
@@ -166,3 +166,38 @@ def test_band_limits(kind, low, high, fits):
     else:
         with pytest.raises(ValueError, match=f"{kind.upper()} band"):
             cell.check_bands(**strips)
+
+
+def schematic_decks():
+    return sorted((library.ROOT / "tests" / "cases").glob("*_schematic/*.spice"))
+
+
+def deck_ports(text, name):
+    """Port lists of every .subckt of name and the nodes of every instance of it in one deck."""
+    definitions, instances = [], []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
+            definitions.append([field for field in fields[2:] if "=" not in field])
+        elif fields and fields[0][0] in "Xx" and name in fields:
+            instances.append(fields[1:fields.index(name)])
+    return definitions, instances
+
+
+@pytest.mark.parametrize("deck", schematic_decks(), ids=lambda path: path.name)
+def test_schematic_decks_follow_the_cdl_port_order(deck):
+    text = deck.read_text()
+    used = [name for name in library.catalogue() if name in text]
+    assert used, f"{deck.name} names no library cell"
+    for name in used:
+        _, ports = devices(name)
+        definitions, instances = deck_ports(text, name)
+        assert all(definition == ports for definition in definitions), definitions
+        assert all(nodes == ["0" if port == "VSS" else port.lower() for port in ports] for nodes in instances), instances
+
+
+def test_deck_port_check_sees_swapped_supplies():
+    text = ".subckt LUSHRCC_X1 A Y VDDL VDD VSS\n.ends\nXshift a y vddl vdd 0 LUSHRCC_X1 wn1=1\n"
+    definitions, instances = deck_ports(text, "LUSHRCC_X1")
+    assert definitions == [["A", "Y", "VDDL", "VDD", "VSS"]] and instances == [["a", "y", "vddl", "vdd", "0"]]
+    assert definitions[0] != devices("LUSHRCC_X1")[1]

@@ -14,7 +14,7 @@ from lumora.cells.shifter import VDDL_TRACK
 from lumora.layers import layer
 from lumora.kitdrc import DrcError, read_markers
 from lumora.rules import rule
-from lumora.template import HEIGHT, ISLAND_SIDE, SUPPLY_PIN_INSET, track
+from lumora.template import HEIGHT, ISLAND_SIDE, METAL2_INSET, track
 
 RUN_FOLDER = library.ROOT / "build" / "islandtest"
 NM = 1000
@@ -145,7 +145,7 @@ def facing_headers(x, strapped=True, upper=HEADER, lower=HEADER):
     placements = [Placement(upper, x / NM, 0), Placement(lower, x / NM, -HEIGHT / NM, flip=True)]
     pins = sorted((x + tvdd_track(upper), x + tvdd_track(lower)))
     half = round(rule("M2.a") * NM) // 2
-    strap = metal2(pins[0] - half, -2 * SUPPLY_PIN_INSET, pins[1] + half, 2 * SUPPLY_PIN_INSET)
+    strap = metal2(pins[0] - half, -2 * METAL2_INSET, pins[1] + half, 2 * METAL2_INSET)
     return placements, [strap] if strapped else []
 
 
@@ -459,15 +459,22 @@ def test_stacked_supplies_pass_the_kit_drc(drc, area):
     assert not areas[area], listed(areas[area])
 
 
-@pytest.mark.parametrize("low, high, finding", [
-    (0, HEIGHT, "under M2.b"),
-    (-SUPPLY_PIN_INSET, HEIGHT + SUPPLY_PIN_INSET, "short"),
-], ids=["to_the_cell_edges", "onto_the_island_cell_pin"])
-def test_full_height_pin_is_reported(drc, tmp_path, low, high, finding):
+# The island cell's pin stops METAL2_INSET under the shared rail, so a VDDL pin drawn
+# to the cell edges still keeps M2.b from it; the grid's via pads are what it meets.
+SPACE = round(rule("M2.b") * NM)
+
+
+@pytest.mark.parametrize("low, finding, count", [
+    (0, "", 0),
+    (SPACE - METAL2_INSET, "", 0),
+    (SPACE - METAL2_INSET - 5, "under M2.b", 2),
+    (-METAL2_INSET, "short", 2),
+], ids=["to_the_cell_edges", "at_the_metal2_space", "one_grid_step_under", "onto_the_island_cell_pin"])
+def test_extended_pin_is_reported(drc, tmp_path, low, finding, count):
     path, _ = drc["clean"]
-    copy = extend_pin(path, tmp_path / "full_height.gds", SHIFTER, "VDDL", low, high)
+    copy = extend_pin(path, tmp_path / "extended.gds", SHIFTER, "VDDL", low, HEIGHT - low)
     problems = supply_clashes(copy)
-    assert len(problems) == 2 and all(finding in problem for problem in problems), problems
+    assert len(problems) == count and all(finding in problem for problem in problems), problems
 
 
 def pin_pair(path, gap):

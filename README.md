@@ -17,7 +17,8 @@ Two commands, from the repository's root:
 `make` creates a Python environment in build/venv from requirements.txt
 (gdstk, numpy, klayout, pytest, all taken by these names from PyPI) with the
 system's python3, which needs Debian's python3-venv. The kit is found through
-`PDK_ROOT`, which defaults to the machine's kit folder.
+`PDK_ROOT`, which defaults to the machine's kit folder, and OpenROAD-flow-scripts
+through `FLOW_HOME`, for the kit platform's power grid.
 
 The project needs these tools of the machine, and installs none of them:
 
@@ -25,6 +26,7 @@ The project needs these tools of the machine, and installs none of them:
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, abutment, models, specification, faults |
 | KLayout and the kit's run_drc.py, run by `$PYTHON_EXE` | the rule-pair DRC test of the rule table |
+| OpenROAD, with the ihp-sg13g2 platform of OpenROAD-flow-scripts | the grid-pad test: pdngen's via stacks on the rails, which set the cells' Metal2 inset |
 | Magic, Netgen, ngspice | called by `signoff` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/lumora.toml` is
@@ -53,6 +55,7 @@ The areas are those of `signoff run signoff/lumora.toml` on the current sources.
 | lumora/lef.py, lumora/library.py | LEF writer; the build of every cell's views |
 | lumora/kitdrc.py | the kit's DRC runner and report reader |
 | lumora/assembly.py, lumora/islands.py | cells placed together for layout tests; well clearance around TVDD islands |
+| lumora/gridpads.py | the power grid's Metal2 pads on the rails, read from pdngen, and their clearance to a cell's Metal2 |
 | cells/ | CDL schematics, sizes.toml, cells.toml (pins) |
 | views/lef/ | committed LEF views, refreshed by `make update-views` |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
