@@ -1,6 +1,6 @@
 """Row template on the kit's CoreSite: rails, ties, wells, implants and the second-supply pin."""
 
-from lumora.primitives import CONT, M2_WIDTH, Drawing, nm
+from lumora.primitives import CONT, M2_WIDTH, VIA1, Drawing, nm
 from lumora.rules import rule
 
 SITE = 480
@@ -30,6 +30,9 @@ PMOS_BAND = (2060, 3300)
 ISLAND_Y = (390, 1590)
 ISLAND_SIDE = 2100
 ISLAND_TIE_IN = 240
+
+# Metal1 supply bus under an island's devices: M1.e over the VSS rail, one Via1 landing tall
+ISLAND_BUS = (RAIL_HALF + nm(rule("M1.e")), RAIL_HALF + nm(rule("M1.e")) + VIA1 + 2 * nm(rule("V1.c")))
 
 
 def track(index):

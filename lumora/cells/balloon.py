@@ -2,14 +2,13 @@
 
 from dataclasses import dataclass
 
-from lumora.primitives import CONT, M1_END, POLY_PAD, mos_strip, nm
+from lumora.primitives import CONT, M1_END, M1_SPACE, POLY_PAD, contact_rows, mos_strip, nm
 from lumora.rules import rule
-from lumora.template import ISLAND_Y, SITE
+from lumora.template import ISLAND_BUS, ISLAND_Y, SITE
 
 # Every balloon NMOS sits in one row under the routing, centred here, so that
 # strips of different widths share their VSS contacts.
 ROW_MIDDLE = 780
-FINGER_LOW = ISLAND_Y[0] + 310
 STACK_GAP = 270
 
 # Metal1 tracks over the devices, one net a track where spans overlap. Gates
@@ -19,7 +18,6 @@ STACK_GAP = 270
 TRACKS = {"s1": 1705, "baln": 1705, "bal": 2090, "SAVE": 2475, "RESTORE": 2860, "s2": 3245}
 JOG_Y = 1285
 TIE_Y = (630, 1040)
-TVDD_BAR = 560
 
 # Half extents of Metal1 around a Via1 with its endcap (V1.a, V1.c, V1.c1)
 VIA_LONG = 145
@@ -89,14 +87,22 @@ def block(cell, sizes, start, well_end, s1, s2):
     island_x0 = max(save_s1.x1 + nm(rule("NW.d")), well_end + nm(rule("NW.b1")))
     island_x1 = island_x0 + 2380
     tie = cell.island(island_x0, island_x1, tie_y=TIE_Y)
-    pmos = mos_strip(cell, tie[0] + 510, FINGER_LOW, width["MP15"],
+
+    # The PMOS strip is raised until its bal contact's Metal1 keeps M1.b over the TVDD bus,
+    # because the bus passes under that contact on its way from the tie to the sources.
+    enclosure = nm(rule("NW.c"))
+    contact_bottom = contact_rows(0, width["MP15"])[0] - CONT // 2 - M1_END
+    finger_low = max(ISLAND_Y[0] + enclosure, ISLAND_BUS[1] + M1_SPACE - contact_bottom)
+    if finger_low + width["MP15"] > ISLAND_Y[1] - enclosure:
+        raise ValueError(f"balloon PMOS of {width['MP15']} nm over the TVDD bus leave the island's NW.c margin")
+    pmos = mos_strip(cell, tie[0] + 510, finger_low, width["MP15"],
                      [("c", "bal"), ("g", "MP15"), ("c", "TVDD"), ("g", "MP16"), ("c", "baln")],
                      poly_up={"MP15": TRACKS["baln"] + POLY_PAD // 2, "MP16": TRACKS["bal"] + POLY_PAD // 2})
-    if pmos.x1 + nm(rule("NW.c")) != island_x1:
+    if pmos.x1 + enclosure != island_x1:
         raise ValueError("the balloon PMOS do not fill the island to its NW.c margin")
     gates.update(pmos.gates)
     contacts.update({f"P.{node}": x for node, x in pmos.contacts.items()})
-    cell.rect("pSD.drawing", pmos.x0 - 180, -180, pmos.x1 + 180, FINGER_LOW + width["MP15"] + 300)
+    cell.rect("pSD.drawing", pmos.x0 - 180, -180, pmos.x1 + 180, finger_low + width["MP15"] + 300)
     latch = strip(island_x1 + nm(rule("NW.d")) + 150, "N",
                   [("c", "baln"), ("g", "MN16"), ("c", "VSS"), ("g", "MN15"), ("c", "bal")], "MN15")
 
@@ -110,14 +116,16 @@ def block(cell, sizes, start, well_end, s1, s2):
     for name, x in contacts.items():
         if name.endswith(".VSS"):
             cell.to_rail(x, ROW_MIDDLE + CONT // 2 + M1_END, "VSS")
-    # TVDD: the tie and the PMOS sources down to a short Metal2 bar under the risers,
-    # because a Metal1 bus there would meet the bal contact between them
+    # TVDD: the tie and the PMOS sources down to the bus, the pin's Via1 on it
     half = CONT // 2
-    p_contact = FINGER_LOW + width["MP15"] // 2
+    p_contact = finger_low + width["MP15"] // 2
+    bus = (tie[0] - half, contacts["P.TVDD"] + half)
+    cell.metal1(bus[0], ISLAND_BUS[0], bus[1], ISLAND_BUS[1])
     for x, top in ((tie[0], tie[1] + half + M1_END), (contacts["P.TVDD"], p_contact + half + M1_END)):
-        cell.metal1(x - half, TVDD_BAR, x + half, top)
-        landing(cell, x, TVDD_BAR)
-    cell.rect("Metal2.drawing", tie[0] - VIA_LONG, TVDD_BAR - VIA_SHORT, contacts["P.TVDD"] + VIA_LONG, TVDD_BAR + VIA_SHORT)
+        cell.metal1(x - half, ISLAND_BUS[0], x + half, top)
+    tvdd_x = free_track((bus[0] + bus[1]) // 2, set(), bus[0] + VIA_LONG, bus[1] - VIA_LONG)
+    cell.supply_pin("TVDD", tvdd_x // SITE)
+    cell.via1(tvdd_x, (ISLAND_BUS[0] + ISLAND_BUS[1]) // 2)
 
     # diffusion up to the jog level, joined where one net meets itself
     # s1 is the leftmost contact, so it climbs to its track in Metal1 alone
@@ -128,8 +136,7 @@ def block(cell, sizes, start, well_end, s1, s2):
         "bal_right": ["N.bal"], "baln_right": ["C.baln"], "s2": ["D.s2"],
     }
     net_of = {"bal_left": "bal", "baln_mid": "baln", "bal_right": "bal", "baln_right": "baln", "s2": "s2"}
-    bar = (tie[0] - VIA_LONG, contacts["P.TVDD"] + VIA_LONG)
-    taken, jogs, risers = set(), [], {"s1": [s1_column]}
+    taken, jogs, risers = {tvdd_x}, [], {"s1": [s1_column]}
     for group, members in groups.items():
         xs = [contacts[member] for member in members]
         for member, x in zip(members, xs):
@@ -138,7 +145,8 @@ def block(cell, sizes, start, well_end, s1, s2):
         # neighbouring contacts of two nets take their risers on their outer sides
         room = {"bal_right": (min(xs) - SITE, max(xs)), "baln_right": (min(xs), max(xs) + SITE)}.get(
             group, (min(xs) - 240, max(xs) + 240))
-        blocked = taken | {x for x in range(0, room[1] + SITE, SITE) if bar[0] - 320 < x < bar[1] + 320}
+        # risers keep off every track over the TVDD bus, so the pin's neighbours stay open to the router
+        blocked = taken | {x for x in range(0, room[1] + SITE, SITE) if bus[0] - 320 < x < bus[1] + 320}
         x = free_track((min(xs) + max(xs)) // 2, blocked, *room)
         taken.add(x)
         left, right = min(min(xs) - half, x - VIA_LONG), max(max(xs) + half, x + VIA_LONG)
@@ -186,9 +194,6 @@ def block(cell, sizes, start, well_end, s1, s2):
         else:
             cell.metal1(left, y - CONT // 2, right, y + CONT // 2)
 
-    # TVDD pin on a free track over its bar
-    tvdd_x = free_track((bar[0] + bar[1]) // 2, taken, bar[0], bar[1])
-    cell.supply_pin("TVDD", tvdd_x // SITE)
     cell.check_bands(nmos=strips)
     right = max([end] + [span[1] for span in spans.values()] + [jog[1] for jog in jogs])
     return Block(end, right, island_x1, tvdd_x, pins)

@@ -1,15 +1,14 @@
 """Header switch (LUHDR): PMOS fingers in a TVDD island pass TVDD to the VDD rail while SLEEP is low."""
 
 from lumora.primitives import CONT, END_DIFFUSION, M1_END, metal1_column, mos_strip, nm, single_contact_span
-from lumora.template import ISLAND_SIDE, ISLAND_Y, SITE, RowCell
+from lumora.template import ISLAND_BUS, ISLAND_SIDE, ISLAND_Y, SITE, RowCell
 
 # Fingers fill the island. The finger is NW.c inside the island at both edges.
 FINGER_LOW = ISLAND_Y[0] + 310
 PITCH = 510
 ENCLOSURE = 310
 
-# TVDD bus under the fingers (M1.e from the VSS rail), SLEEP bar over them
-BUS = (440, 650)
+# SLEEP bar over the fingers
 GATE_BAR = (1460, 1590)
 PAD = (1390, 1690)
 SLEEP_VIA = 2100
@@ -43,12 +42,12 @@ def build(name, sizes):
     cell.rect("pSD.drawing", strip.x0 - 180, -180, strip.x1 + 180, FINGER_LOW + finger + 300)
 
     # TVDD: sources and the island tie down to the bus, bus up to the Metal2 pin
-    cell.metal1(tie[0] - CONT // 2 - M1_END, BUS[0], sources[-1] + CONT // 2 + M1_END, BUS[1])
-    metal1_column(cell, tie[0], BUS[0], tie[1] + CONT // 2 + M1_END)
+    cell.metal1(tie[0] - CONT // 2 - M1_END, ISLAND_BUS[0], sources[-1] + CONT // 2 + M1_END, ISLAND_BUS[1])
+    metal1_column(cell, tie[0], ISLAND_BUS[0], tie[1] + CONT // 2 + M1_END)
     for x in sources:
-        metal1_column(cell, x, BUS[0], high)
+        metal1_column(cell, x, ISLAND_BUS[0], high)
     tvdd_x = cell.supply_pin("TVDD", TVDD_TRACK)
-    cell.via1(tvdd_x, (BUS[0] + BUS[1]) // 2)
+    cell.via1(tvdd_x, (ISLAND_BUS[0] + ISLAND_BUS[1]) // 2)
 
     # VDD: every drain up to the rail
     for x in drains:
