@@ -5,7 +5,9 @@ This table holds the failing cases found in the architecture of the library and
 the wake-up block, with the fix each one got and the test or run that covers it.
 Cases 1 to 11 come from the design review, and cases 12 to 15 from a second
 reading of the architecture, in which nothing was simulated, so their severities
-are our own estimate. Where a part is not built yet, the cover column says open
+are our own estimate. Case 21 came from a place-and-route try of a 191-instance
+block with ten of each first-wave cell, routed by OpenROAD on the kit platform's
+power grid. Where a part is not built yet, the cover column says open
 and names what will cover it.
 
 .. list-table::
@@ -80,8 +82,10 @@ and names what will cover it.
        row that shares its VSS rail meet end to end on one Metal2 track. DRC
        sees one shape, and only the routed LVS fails, for some placements.
      - medium
-     - Every second-supply Metal2 pin stops 0.105 um inside the top and bottom
-       edges. This is drawn in the row template (lumora/template.py).
+     - Every second-supply Metal2 pin stops short of the top and bottom edges,
+       at first by 0.105 um. Case 21 showed that this was not enough, and the
+       inset is now 0.355 um for every Metal2 shape of a cell, drawn in the row
+       template (lumora/template.py).
      - tests/test_island.py stacks LUSHRCC_X1 over a flipped LUHDR_X4 with
        VDDL and TVDD on one track: the pins keep the 0.21 um Metal2 space and
        the kit's DRC is clean. A full-height pin that touches is reported by
@@ -178,3 +182,24 @@ and names what will cover it.
      - Open, a netlist check that the enable passes two port-clock flops in
        AON_H, and the block's sequence simulation. The case stands on the
        pending list.
+   * - 21
+     - Where a power stripe crosses a row, pdngen drops a via stack on the rail
+       whose Metal2 pad is 0.29 um tall and centred on the rail, so it reaches
+       0.145 um into the row. A second-supply pin that stops 0.105 um inside
+       the cell (case 6) overlaps that pad by 0.04 um, and the TVDD or VDDL pin
+       shorts to VSS or VDD wherever the placer puts it under a stripe. The
+       kit's DRC sees one shape, the router reports nothing, and the routed
+       LVS fails only for such a placement.
+     - high
+     - Every Metal2 shape of a cell stays 0.355 um inside the top and bottom
+       edges, the pad's reach plus M2.b (0.21 um). The row template refuses any
+       Metal2 shape closer to an edge. LURDFF_X1 brings TVDD to its balloon on
+       Metal1, so its TVDD pin is one vertical Metal2 rectangle with no arms
+       for the router to meet.
+     - tests/test_grid_pads.py runs pdngen with the kit platform's power grid
+       and reads the pad's height from the via stacks it builds, which sets
+       the inset. It then draws that pad on both rails over every cell at every
+       site position in all four orientations: the kit's DRC is clean, and a
+       net-aware check finds no pad touching or within M2.b of another net's
+       Metal2. A VDDL pin 5 nm closer than the inset fails both, and a pin at
+       the old 0.105 um inset is reported as a short.
