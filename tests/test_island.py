@@ -9,6 +9,7 @@ import pytest
 
 from lumora import islands, kitdrc, library
 from lumora.assembly import AssemblyError, Placement, boundary, load, place, reference
+from lumora.gridpads import GridError, read_layout
 from lumora.cells.header import TVDD_TRACK
 from lumora.cells.shifter import VDDL_TRACK
 from lumora.layers import layer
@@ -375,34 +376,18 @@ def test_marker_outside_every_area_raises():
 
 # Stacked supply pins
 
-class PinError(Exception):
-    pass
-
-
 def supply_pins(path, names):
     """{supply: Region} of the merged Metal2 under each supply's labels, flattened from the one top cell."""
-    path = Path(path)
-    if not path.is_file():
-        raise PinError(f"no layout {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as problem:
-        raise PinError(f"can't read the layout {path}: {problem}") from problem
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise PinError(f"{path} has {len(tops)} top cells, not one")
-    top = tops[0]
-
+    layout, top = read_layout(path)
     metal = kdb.Region(top.begin_shapes_rec(layout.layer(*layer("Metal2.drawing")))).merged()
     texts = kdb.Texts(top.begin_shapes_rec(layout.layer(*layer("Metal2.text"))))
     pins = {}
     for name in names:
         labels = texts.with_text(name, False)
         if labels.is_empty():
-            raise PinError(f"{path} has no {name} label on Metal2")
+            raise GridError(f"{path} has no {name} label on Metal2")
         if not labels.not_interacting(metal).is_empty():
-            raise PinError(f"{path} has a {name} label off Metal2")
+            raise GridError(f"{path} has a {name} label off Metal2")
         pins[name] = metal.interacting(labels)
     return pins, layout.dbu
 
@@ -430,18 +415,18 @@ def extend_pin(source, target, cell_name, text, y0, y1):
     layout.read(str(source))
     cell = layout.cell(cell_name)
     if cell is None:
-        raise PinError(f"{source} has no cell {cell_name}")
+        raise GridError(f"{source} has no cell {cell_name}")
     labels = [shape.text for shape in cell.shapes(layout.layer(*layer("Metal2.text"))).each()
               if shape.is_text() and shape.text.string == text]
     if len(labels) != 1:
-        raise PinError(f"{cell_name} has {len(labels)} {text} labels, not one")
+        raise GridError(f"{cell_name} has {len(labels)} {text} labels, not one")
     spot = labels[0].trans.disp
 
     for name in ("Metal2.drawing", "Metal2.pin"):
         shapes = cell.shapes(layout.layer(*layer(name)))
         hits = [shape for shape in shapes.each() if shape.is_box() and shape.box.contains(spot)]
         if len(hits) != 1:
-            raise PinError(f"{cell_name} has {len(hits)} {name} boxes under {text}, not one")
+            raise GridError(f"{cell_name} has {len(hits)} {name} boxes under {text}, not one")
         box = hits[0].box
         hits[0].box = kdb.Box(box.left, round(y0 / NM / layout.dbu), box.right, round(y1 / NM / layout.dbu))
     layout.write(str(target))
@@ -500,11 +485,11 @@ def test_pin_gap_one_grid_step_under_fails(tmp_path):
 
 
 def test_missing_or_garbled_layout_raises(tmp_path):
-    with pytest.raises(PinError):
+    with pytest.raises(GridError):
         supply_clashes(tmp_path / "absent.gds")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02garbled")
-    with pytest.raises(PinError):
+    with pytest.raises(GridError):
         supply_clashes(garbled)
-    with pytest.raises(PinError):
+    with pytest.raises(GridError):
         supply_clashes(pin_pair(tmp_path / "pins.gds", 210), second="VDD")
