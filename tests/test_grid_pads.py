@@ -70,7 +70,7 @@ def test_grid_pad_sets_the_metal2_inset(grid):
     assert METAL2_INSET == reach + SPACE
 
 
-def test_the_core_pads_are_the_ones_seen_in_the_routed_try(pad):
+def test_core_pad_is_1_84_by_0_29_um(pad):
     assert pad.box[2] - pad.box[0] == 1840 and pad.box[3] - pad.box[1] == 290
 
 
