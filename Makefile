@@ -8,8 +8,9 @@ export PDK_ROOT FLOW_HOME
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := LUSHRCC_X1 LUISOLO_X1 LUHDR_X4 LURDFF_X1
+CORNERS := tt ss
 
-.PHONY: all views test unit signoff lock clean update-views
+.PHONY: all views liberty verilog test unit signoff lock clean update-views
 
 all: views
 
@@ -21,6 +22,13 @@ $(VENV)/ready: requirements.txt
 # Layouts and LEF of every drawn cell
 views: $(VENV)/ready
 	$(PYTHON) -m lumora.library $(CELLS) --out build
+
+# Liberty of every corner from the characterisation in build/char, and the Verilog models
+liberty: $(VENV)/ready
+	$(PYTHON) -m lumora.liberty --char build/char --lef build/lef --out build/lib $(CORNERS)
+
+verilog: liberty
+	$(PYTHON) -m lumora.verilog --lib build/lib/lumora_tt_1p20V_25C.lib --out build/verilog
 
 # Unit tests, rule-pair DRC included, then the whole sign-off on a fresh build
 test: views unit signoff
@@ -35,7 +43,7 @@ lock:
 	signoff lock
 
 clean:
-	rm -rf build/gds build/lef build/signoff
+	rm -rf build/gds build/lef build/lib build/verilog build/signoff
 
 # Refresh the committed LEF views from a build; sign-off compares the two
 update-views: views

@@ -15,7 +15,7 @@ Two commands, from the repository's root:
     make test     # unit tests, the rule-pair DRC, then the whole sign-off
 
 `make` creates a Python environment in build/venv from requirements.txt
-(gdstk, numpy, klayout, pytest, all taken by these names from PyPI) with the
+(gdstk, numpy, klayout, pytest, liberty-parser, all taken by these names from PyPI) with the
 system's python3, which needs Debian's python3-venv. The kit is found through
 `PDK_ROOT`, which defaults to the machine's kit folder, and OpenROAD-flow-scripts
 through `FLOW_HOME`, for the kit platform's power grid.
@@ -28,6 +28,8 @@ The project needs these tools of the machine, and installs none of them:
 | KLayout and the kit's run_drc.py, run by `$PYTHON_EXE` | the rule-pair DRC test of the rule table |
 | OpenROAD, with the ihp-sg13g2 platform of OpenROAD-flow-scripts | the grid-pad test: pdngen's via stacks on the rails, which set the cells' Metal2 inset |
 | Magic, Netgen, ngspice | called by `signoff` |
+| OpenSTA (`sta`), Yosys | the Liberty tests: each reads the library without a warning |
+| Icarus Verilog, Verilator | the Verilog tests: compile, lint and the retention testbench |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/lumora.toml` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in
@@ -53,6 +55,8 @@ The areas are those of `signoff run signoff/lumora.toml` on the current sources.
 | lumora/primitives.py, lumora/template.py | MOS strips, contacts, vias, pins; the row template |
 | lumora/cells/ | one layout generator per family (the retention flop is its core in flop.py and its balloon block in balloon.py) |
 | lumora/lef.py, lumora/library.py | LEF writer; the build of every cell's views |
+| lumora/liberty.py | Liberty builder, one library per corner from the characterisation JSON, and its reader |
+| lumora/verilog.py | Verilog models, supply-aware under `USE_POWER_PINS`, with specify delays from the Liberty |
 | lumora/kitdrc.py | the kit's DRC runner and report reader |
 | lumora/assembly.py, lumora/islands.py | cells placed together for layout tests; well clearance around TVDD islands |
 | lumora/gridpads.py | the power grid's Metal2 pads on the rails, read from pdngen, and their clearance to a cell's Metal2 |
