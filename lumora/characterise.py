@@ -71,7 +71,7 @@ class Edge:
 
 
 def sensitising_edges(cell, pin, output):
-    """Every side state in which an edge on pin moves output: its falling and then its rising input edge."""
+    """Every side state in which an edge on pin moves output, with both edges of the pin."""
     others = [name for name in cell.inputs if name != pin]
     edges = []
     for values in itertools.product((0, 1), repeat=len(others)):
@@ -90,13 +90,19 @@ def ramp_ns(slew_ns):
 
 
 def period_ns(slew_ns, load_pf, stretch):
-    """Time from one input edge to the next; stretched when the output has not settled."""
+    """Time from the input edge to the end of the run; stretched when the output has not settled."""
     return (ramp_ns(slew_ns) + 8.0 + 100.0 * load_pf) * stretch
 
 
 def edge_times(slew_ns, load_pf, stretch):
-    """Start of the preparing edge and of the two measured edges, and the end of the run (s)."""
-    period = period_ns(slew_ns, load_pf, stretch) * 1e-9
+    """Start of the input edge and end of the run (s)."""
+    start = START_NS * 1e-9
+    return start, start + period_ns(slew_ns, load_pf, stretch) * 1e-9
+
+
+def train_times(slew_ns, load_pf):
+    """A preparing edge and two measured ones, a period apart: their starts and the end of the run (s)."""
+    period = period_ns(slew_ns, load_pf, 1) * 1e-9
     first = START_NS * 1e-9
     return [first, first + period, first + 2 * period], first + 3 * period
 
@@ -110,8 +116,9 @@ def _pwl(levels, starts, ramp):
 
 
 def edge_deck(cell, corner, edges, slew_ns, loads_pf, stretch, prefix):
-    """One deck: for each load and side state, a transient through a preparing edge, the falling and the
-    rising edge of the pin; each measured edge follows an opposite one, as in use."""
+    """One deck: for each load and edge, a transient from the operating point of the old state through the edge.
+    The shifter has a slow inner node, so an edge taken a few ns after the opposite one is up to 5 % faster; we
+    start every edge settled, as a crossing that toggles at the controller's 32 kHz does."""
     lines = [f"* {cell.name} {prefix} at {corner.name}", *spice.model_lines(corner),
              f".include {cell.netlist}",
              "x1 " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}"]
@@ -128,21 +135,20 @@ def edge_deck(cell, corner, edges, slew_ns, loads_pf, stretch, prefix):
     outputs = []
     ramp = ramp_ns(slew_ns) * 1e-9
     for load_index, load in enumerate(loads_pf):
-        starts, stop = edge_times(slew_ns, load, stretch)
-        for pair in range(0, len(edges), 2):
-            state = edges[pair].state
+        start, stop = edge_times(slew_ns, load, stretch)
+        for edge_index, edge in enumerate(edges):
             for pin in cell.inputs:
                 swing = corner.supply(cell.related(pin))
-                if pin == edges[pair].pin:
-                    levels = (0.0, swing, 0.0, swing)
+                if pin == edge.pin:
+                    levels = (0.0, swing) if edge.rising else (swing, 0.0)
                 else:
-                    levels = (swing * state[pin],) * 4
-                lines.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl(levels, starts, ramp)} ]")
+                    levels = (swing * edge.state[pin],) * 2
+                lines.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl(levels, [start], ramp)} ]")
             for output in cell.outputs:
                 lines.append(f"alter cload_{output.lower()} = {load * 1e-12:.6e}")
             step = max(0.5e-12, min(ramp, 50e-12) / 10)
             lines.append(f"tran {step:.4e} {stop:.6e} 0 {max(step, min(stop / 2000, 10e-12)):.4e}")
-            name = f"{prefix}.{load_index}.{pair // 2}.txt"
+            name = f"{prefix}.{load_index}.{edge_index}.txt"
             lines.append(f"wrdata {name} " + " ".join(probes))
             lines.append("destroy all")
             outputs.append(name)
@@ -233,11 +239,9 @@ def characterise_edges(cell, corner, edges, slews, loads, folder, static, stretc
         for (slew_index, stretch), files in zip(pending, waves):
             unsettled = False
             for load_index, load in enumerate(loads):
-                starts, stop = edge_times(slews[slew_index], load, stretch)
+                begin, end = edge_times(slews[slew_index], load, stretch)
                 for edge_index, edge in enumerate(edges):
-                    wave = files[load_index * (len(edges) // 2) + edge_index // 2]
-                    begin = starts[1 + edge_index % 2]
-                    end = starts[2] if edge_index % 2 == 0 else stop
+                    wave = files[load_index * len(edges) + edge_index]
                     old = static[state_key({**edge.state, edge.pin: int(not edge.rising)})]
                     new = static[state_key({**edge.state, edge.pin: int(edge.rising)})]
                     found = measure_edge(cell, corner, edge, wave, load, begin, end, old, new)
@@ -330,7 +334,7 @@ def driver_energy(cell, corner, pin, capacitance, slews, loads, folder, driver="
 
     jobs, timings = [], []
     for slew_index, slew in enumerate(slews):
-        starts, stop = edge_times(slew, load, 1)
+        starts, stop = train_times(slew, load)
         ramp = ramp_ns(slew) * 1e-9
         nets = {port: port.lower() for port in cell.ports}
         nets[pin] = "a_cell"
@@ -388,7 +392,7 @@ def switch_tables(cell, corner, folder):
     pin, rail, source = cell.switch["pin"], cell.switch["output"], cell.switch["input"]
     swing = corner.supply(cell.related(pin))
     slew = SLEWS_NS[CAPACITANCE_ENTRY[0]]
-    starts, stop = edge_times(slew, 0.0, 1)
+    starts, stop = train_times(slew, 0.0)
     ramp = ramp_ns(slew) * 1e-9
     lines = [f"* {cell.name} switch pin at {corner.name}", *spice.model_lines(corner), f".include {cell.netlist}",
              "x1 " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}",
