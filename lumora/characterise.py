@@ -21,6 +21,10 @@ LOADS_PF = (0.001, 0.005, 0.02, 0.06, 0.15)
 LOW, HIGH = 0.2, 0.8
 START_NS = 0.05
 
+# A window opens this long before its edge. ngspice's sample at an input breakpoint can fall just before our
+# own sum of edge times, and the sample must stay in the window.
+QUIET_S = 1e-12
+
 # The capacitance and the default side state are taken at this entry
 CAPACITANCE_ENTRY = (1, 1)
 
@@ -174,7 +178,7 @@ def measure_edge(cell, corner, edge, wave, load_pf, begin, end, old, new):
     """Delay, output slew, internal energy per supply and input charge of the edge that starts at begin;
     the output must have settled by end. old and new hold the DC current that each source gives the cell in
     the states before and after the edge."""
-    wave = _window(wave, begin, end)
+    wave = _window(wave, begin - QUIET_S, end)
     time_s = wave["time"]
     if len(time_s) < 3:
         raise SpiceError(f"{cell.name}: no samples between {begin} and {end}")
