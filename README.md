@@ -58,6 +58,7 @@ The areas are those of `signoff run signoff/lumora.toml` on the current sources.
 | lumora/liberty.py | Liberty builder, one library per corner from the characterisation JSON, and its reader |
 | lumora/verilog.py | Verilog models, supply-aware under `USE_POWER_PINS`, with specify delays from the Liberty |
 | lumora/kitdrc.py | the kit's DRC runner and report reader |
+| lumora/kitcheck.py | our characteriser's delays on sg13g2_inv_1 and sg13g2_and2_1 against the kit's Liberty |
 | lumora/assembly.py, lumora/islands.py | cells placed together for layout tests; well clearance around TVDD islands |
 | lumora/gridpads.py | the power grid's Metal2 pads on the rails, read from pdngen, and their clearance to a cell's Metal2 |
 | cells/ | CDL schematics, sizes.toml, cells.toml (pins) |
