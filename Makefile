@@ -8,11 +8,14 @@ export PDK_ROOT FLOW_HOME
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := LUSHRCC_X1 LUISOLO_X1 LUHDR_X4 LURDFF_X1
+GATES := LUSHRCC_X1 LUISOLO_X1 LUHDR_X4
+FLOPS := LURDFF_X1
+KIT := sg13g2_inv_1 sg13g2_and2_1
 CORNERS := tt ss
 
-.PHONY: all views liberty verilog test unit signoff lock clean update-views
+.PHONY: all views extracted characterise liberty verilog energy test unit signoff lock clean update-views
 
-all: views
+all: views liberty verilog energy
 
 $(VENV)/ready: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -23,29 +26,44 @@ $(VENV)/ready: requirements.txt
 views: $(VENV)/ready
 	$(PYTHON) -m lumora.library $(CELLS) --out build
 
+# Netlists that sign-off simulates, which the characteriser takes too; the kit inverter drives the shifter
+extracted: views
+	signoff extract signoff/lumora.toml $(CELLS) $(KIT)
+
+characterise: extracted
+	$(PYTHON) -m lumora.characterise $(GATES) $(addprefix --corner ,$(CORNERS))
+	$(PYTHON) -m lumora.flopchar $(FLOPS) $(addprefix --corner ,$(CORNERS))
+
 # Liberty of every corner from the characterisation in build/char, and the Verilog models
-liberty: $(VENV)/ready
+liberty: characterise
 	$(PYTHON) -m lumora.liberty --char build/char --lef build/lef --out build/lib $(CORNERS)
 
 verilog: liberty
 	$(PYTHON) -m lumora.verilog --lib build/lib/lumora_tt_1p20V_25C.lib --out build/verilog
 
+# Energy per transition of each cell beside its nearest kit cell
+energy: liberty
+	$(PYTHON) -m lumora.energyreport --lib build/lib/lumora_tt_1p20V_25C.lib --out build/reports/energy.rst
+
 # Unit tests, rule-pair DRC included, then the whole sign-off on a fresh build
-test: views unit signoff
+test: all unit signoff
 
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: views
+signoff: all
 	signoff run signoff/lumora.toml
 
 lock:
 	signoff lock
 
 clean:
-	rm -rf build/gds build/lef build/lib build/verilog build/signoff
+	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/reports build/signoff
 
-# Refresh the committed LEF views from a build; sign-off compares the two
-update-views: views
-	mkdir -p views/lef
+# Refresh the committed views and the energy report from a build; sign-off compares the views
+update-views: all
+	mkdir -p views/lef views/lib views/verilog
 	cp build/lef/*.lef views/lef/
+	cp build/lib/*.lib views/lib/
+	cp build/verilog/*.v views/verilog/
+	cp build/reports/energy.rst doc/energy.rst
