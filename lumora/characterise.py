@@ -95,7 +95,7 @@ def ramp_ns(slew_ns):
 
 def period_ns(slew_ns, load_pf, stretch):
     """Time from the input edge to the end of the run; stretched when the output has not settled."""
-    return (ramp_ns(slew_ns) + 8.0 + 100.0 * load_pf) * stretch
+    return (ramp_ns(slew_ns) + 8.0 + 200.0 * load_pf) * stretch
 
 
 def edge_times(slew_ns, load_pf, stretch):
