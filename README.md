@@ -4,14 +4,16 @@ Lumora is a small library of multi-supply standard cells for the IHP SG13G2 kit:
 level shifters, header switches, retention flops and isolation cells that sit in
 rows beside the kit's sg13g2_stdcell cells. Each cell is a hand-written CDL
 schematic, a sizing table, a few lines of pin data and a layout generator. The
-layout (GDS) and the LEF abstract are written from those sources, and the
-machine's `signoff` command judges them.
+layout (GDS) and the LEF abstract are written from those sources. Our own ngspice
+characterisation of the extracted layouts gives the Liberty of each corner, and the
+Verilog models take their delays from it. The machine's `signoff` command judges
+them all.
 
 ## Setting up a fresh machine
 
 Two commands, from the repository's root:
 
-    make          # builds every cell's layout and LEF into build/
+    make          # builds the library into build/: layouts, LEF, extraction, characterisation, Liberty, Verilog
     make test     # unit tests, the rule-pair DRC, then the whole sign-off
 
 `make` creates a Python environment in build/venv from requirements.txt
@@ -55,14 +57,16 @@ The areas are those of `signoff run signoff/lumora.toml` on the current sources.
 | lumora/primitives.py, lumora/template.py | MOS strips, contacts, vias, pins; the row template |
 | lumora/cells/ | one layout generator per family (the retention flop is its core in flop.py and its balloon block in balloon.py) |
 | lumora/lef.py, lumora/library.py | LEF writer; the build of every cell's views |
+| lumora/spice.py, lumora/characterise.py, lumora/flopchar.py | ngspice runs, the characteriser of combinational cells and of the retention flop |
+| lumora/energyreport.py | energy per transition beside the nearest kit cell, from both Liberty files |
 | lumora/liberty.py | Liberty builder, one library per corner from the characterisation JSON, and its reader |
 | lumora/verilog.py | Verilog models, supply-aware under `USE_POWER_PINS`, with specify delays from the Liberty |
 | lumora/kitdrc.py | the kit's DRC runner and report reader |
 | lumora/kitcheck.py | our characteriser's delays on sg13g2_inv_1 and sg13g2_and2_1 against the kit's Liberty |
 | lumora/assembly.py, lumora/islands.py | cells placed together for layout tests; well clearance around TVDD islands |
 | lumora/gridpads.py | the power grid's Metal2 pads on the rails, read from pdngen, and their clearance to a cell's Metal2 |
-| cells/ | CDL schematics, sizes.toml, cells.toml (pins) |
-| views/lef/ | committed LEF views, refreshed by `make update-views` |
+| cells/ | CDL schematics, sizes.toml, cells.toml (pins, functions, related supplies, kind) |
+| views/lef/, views/lib/, views/verilog/ | committed LEF, Liberty and Verilog views, refreshed by `make update-views` |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests; cases/ holds inputs we wrote, faults/ the planted faults |
-| doc/ | design review table |
+| doc/ | design review table, characterisation method, energy beside the kit (generated) |
