@@ -1,0 +1,134 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from lumora import flopchar, spice
+from lumora.characterise import library_cell
+from lumora.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases" / "flopchar"
+SCHEMATIC = Path(__file__).parent / "cases" / "lurdff_schematic" / "lurdff_x1.spice"
+SWING = 1.2
+
+# A clock edge at 1 ns that Q follows, and one that it stands through
+SWITCHING = flopchar.Trial(drives={}, before=0, after=1, origin=1e-9, watch=0.5e-9, stop=3e-9)
+STANDING = flopchar.Trial(drives={}, before=0, after=0, origin=1e-9, watch=0.5e-9, stop=3e-9)
+
+
+def found(name, trial=SWITCHING):
+    return flopchar.outcome(spice.read_wave(CASES / name), 0, trial, SWING)
+
+
+# Slowest side state
+
+def test_slowest_state_either_order():
+    assert flopchar.slowest_state({"SAVE=0": 0.30, "SAVE=1": 0.31}) == "SAVE=1"
+    assert flopchar.slowest_state({"SAVE=0": 0.31, "SAVE=1": 0.30}) == "SAVE=0"
+    assert flopchar.slowest_state({(0, 1): 0.2, (1, 0): 0.5, (1, 1): 0.4}) == (1, 0)
+
+
+def test_slowest_state_needs_a_state():
+    with pytest.raises(SpiceError):
+        flopchar.slowest_state({})
+
+
+# Pass criterion
+
+def test_reference_delays():
+    reference = found("reference.txt")
+    assert reference.right
+    assert reference.delays["Q"] == pytest.approx(100e-12)
+    assert reference.delays["Q_N"] == pytest.approx(100e-12)
+
+
+def test_push_out_under_one_percent_passes():
+    assert flopchar.passes(found("late_under.txt"), found("reference.txt"))
+
+
+def test_push_out_over_one_percent_fails():
+    assert not flopchar.passes(found("late_over.txt"), found("reference.txt"))
+
+
+def test_output_that_falls_back_fails():
+    glitched = found("rebound.txt")
+    assert glitched.right and glitched.glitch == pytest.approx(1 / 3)
+    assert not flopchar.passes(glitched, found("reference.txt"))
+
+
+def test_wrong_value_fails():
+    assert not found("wrong.txt").right
+    assert not flopchar.passes(found("wrong.txt"), found("reference.txt"))
+
+
+def test_standing_output_glitch():
+    reference = found("standing.txt", STANDING)
+    assert flopchar.passes(found("standing_small.txt", STANDING), reference)
+    assert not flopchar.passes(found("standing_glitch.txt", STANDING), reference)
+
+
+def test_reference_that_fails_raises():
+    with pytest.raises(SpiceError):
+        flopchar.passes(found("reference.txt"), found("wrong.txt"))
+
+
+# Waveform input
+
+@pytest.mark.parametrize("name", ["garbled.txt", "ragged.txt", "cut_short.txt", "no_q_n.txt", "not_a_number.txt"])
+def test_bad_waveform_raises(name):
+    with pytest.raises(SpiceError):
+        found(name)
+
+
+def test_missing_waveform_raises():
+    with pytest.raises(SpiceError):
+        flopchar.outcome({}, 0, SWITCHING, SWING)
+    with pytest.raises(OSError):
+        spice.read_wave(CASES / "absent.txt")
+
+
+# Bisection
+
+def test_bisection_stops_by_count():
+    limits = [0.123, -0.456, 0.999]
+    calls = []
+
+    def judge(values):
+        calls.append(len(values))
+        return [value >= limits[index % len(limits)] for index, value in enumerate(values)]
+
+    result = flopchar.bisect(judge, [-1.0] * 3, [1.0] * 3, 10)
+    assert calls == [6] + [3] * 10
+    for value, limit in zip(result, limits):
+        assert limit <= value <= limit + 2.0 / 2 ** 10
+
+
+def test_bisection_that_never_passes_raises():
+    with pytest.raises(SpiceError):
+        flopchar.bisect(lambda values: [False] * len(values), [0.0], [1.0], 8)
+
+
+def test_bisection_that_always_passes_raises():
+    with pytest.raises(SpiceError):
+        flopchar.bisect(lambda values: [True] * len(values), [0.0], [1.0], 8)
+
+
+def test_short_of_a_negative_limit_goes_further_below_zero():
+    assert flopchar.short_of(-100e-12, "hold") == pytest.approx(-130e-12)
+    assert flopchar.short_of(100e-12, "setup") == pytest.approx(70e-12)
+    assert flopchar.short_of(100e-12, "clock_high") == pytest.approx(70e-12)
+
+
+# One constraint deck in ngspice, on the schematic
+
+def test_setup_deck_in_ngspice(tmp_path):
+    corner = spice.corners()["tt"]
+    cell = library_cell(flopchar.CELL, SCHEMATIC)
+    point = flopchar.Point("setup", 1, 1, 0, flopchar.SLEWS_NS[0], flopchar.SLEWS_NS[0])
+    judge = flopchar.Judge(cell, corner, [point], tmp_path)
+    low, high = flopchar.bracket(point)
+    assert judge([low, high]) == [False, True]
+    assert judge.runs == 1
+    reference = judge.references[0]
+    assert reference.right and 0 < reference.delays["Q"] < reference.delays["Q_N"] < 1e-9
+    assert not math.isinf(reference.glitch)
