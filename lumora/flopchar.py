@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy
 
 from lumora import spice
-from lumora.characterise import (CAPACITANCE_ENTRY, LOADS_PF, SLEWS_NS, START_NS, Edge, _window, library_cell,
-                                 measure_edge, period_ns, ramp_ns, slowest)
+from lumora.characterise import (CAPACITANCE_ENTRY, LOADS_PF, QUIET_S, SLEWS_NS, START_NS, Edge, _window,
+                                 library_cell, measure_edge, period_ns, ramp_ns, slowest)
 from lumora.spice import SpiceError
 
 CELL = "LURDFF_X1"
@@ -21,6 +21,10 @@ OUTPUTS = ("Q", "Q_N")
 # Constraint tables take these entries of SLEWS_NS, pulse widths the middle one
 CONSTRAINT_ENTRIES = (0, 2, 4)
 PULSE_ENTRY = 2
+
+# Constraints are searched with SAVE high only. SAVE reaches no device of the master latch, and high it adds
+# the balloon's write stacks to the slave's load; searching SAVE low as well doubled the flop's time in CI.
+CONSTRAINT_SAVES = (1,)
 
 # Slew of the edges that only prepare a state (ns)
 QUICK_NS = SLEWS_NS[1]
@@ -33,18 +37,21 @@ GLITCH_SLACK = 0.02
 RAIL = 0.1
 SHORT = 0.3
 
-# Bisection steps take the widest bracket (8.7 ns) to 1.1 ps or finer
-RESOLUTION_S = 1.1e-12
+# Bisection steps take each point's bracket to 8.8 ps or finer; sign-off re-simulates a limit 16.8 ps above
+# the table's value
+RESOLUTION_S = 8.8e-12
 
-# Constraint copies are spread over this many decks, which run side by side. A deck's time grows with the
-# square of its copies, since each copy's own edges set time steps for all of them.
-CONSTRAINT_DECKS = 6
+# Every constraint copy runs in a deck of its own. A deck's time grows faster than its copies, since each
+# copy's own edges set time steps for all of them: at tt one copy took 1.0 s, four 5.6 s and twenty 46 s.
+COPIES_PER_DECK = 1
 
 # A flop's runs are long, so we take sign-off's step control (trtol 0.15) instead of characterise's fixed
 # step. Delays and slews stay within 0.3 ps of a 3 ps step at a quarter of the time. Constraint decks take
-# a looser trtol, which moves a delay by under 0.2 ps, and the same in the reference.
+# ngspice's own trtol, at half the time of trtol 1, and the reference runs with the same options. A looser
+# abstol and chgtol halved the time again but moved hold limits by up to 150 ps, which 30 % short then failed
+# to disturb.
 OPTIONS = ".option klu method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16 trtol=0.15"
-CONSTRAINT_OPTIONS = ".option klu method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16 trtol=1"
+CONSTRAINT_OPTIONS = ".option klu method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16"
 MAX_STEP_S = 100e-12
 
 # Leakage is read at the last step, where trapezoidal integration still rings after the edges
@@ -282,15 +289,26 @@ def slowest_state(delays):
     return states[slowest([delays[state] for state in states])]
 
 
+def statics(wave, begin, end):
+    """Current of each source into the flop just before the window's edge and at its end: the flop's state
+    holds its stored value, so the settled ends of the window stand for its DC leakage."""
+    found = []
+    for at in (begin, end):
+        found.append({name[3:-1].upper(): -float(numpy.interp(at - QUIET_S, wave["time"], values))
+                      for name, values in wave.items() if name.startswith("i(v")})
+    return found
+
+
 def event(cell, corner, pin, state, run, wave, label):
     """Measures of both outputs at the input edge that opens the labelled window. The energy is the event's, taken
     from the output that rises, which is the one whose load measure_edge takes out."""
     (rising, begin, end), = edges(run, pin, label)
     q_rising = label == "Q rise"
+    old, new = statics(wave, begin, end)
     found = {}
     for output in OUTPUTS:
         edge = Edge(pin, output, rising, q_rising == (output == "Q"), state)
-        found[output] = measure_edge(cell, corner, edge, wave, run.load_pf, begin, end)
+        found[output] = measure_edge(cell, corner, edge, wave, run.load_pf, begin, end, old, new)
     if not all(item.settled for item in found.values()):
         raise SpiceError(f"{cell.name}: outputs not settled in window {label!r} of {run.name}")
     energy = found["Q" if q_rising else "Q_N"].energy
@@ -481,7 +499,7 @@ PULSES = ("clock_high", "clock_low", "reset_low")
 
 def bracket(point):
     """(low, high) of a bisection (s): the low end must fail and the high end pass."""
-    span = (0.5 * (ramp_ns(point.related_ns) + ramp_ns(point.constrained_ns)) + 1.0) * 1e-9
+    span = (0.5 * (ramp_ns(point.related_ns) + ramp_ns(point.constrained_ns)) + 0.4) * 1e-9
     return (0.0, span) if point.kind in PULSES else (-span, span)
 
 
@@ -677,13 +695,14 @@ def passes(found, reference):
                for output, delay in reference.delays.items())
 
 
-def bisect(judge, low, high, steps):
-    """Least passing value of each point, to (high - low) / 2**steps. judge(values) -> [passed] takes a list of
-    values of every point in turn; it is called once for both ends and once a step."""
+def bisect(judge, low, high, resolution):
+    """Least passing value of each point, to resolution or finer. judge(values) -> [passed] takes a list of
+    values of every point in turn, None for a point that is not run; it is called once for both ends and once
+    a step, and a point stops once its bracket is within resolution."""
     low, high = list(low), list(high)
     count = len(low)
-    if steps < 1 or count != len(high):
-        raise SpiceError("bisection needs one low and one high end a point and at least one step")
+    if resolution <= 0 or count != len(high) or any(above <= below for below, above in zip(low, high)):
+        raise SpiceError("bisection needs one low end under one high end a point and a positive resolution")
     ends = judge(low + high)
     failing = [index for index in range(count) if not ends[count + index]]
     if failing:
@@ -691,24 +710,28 @@ def bisect(judge, low, high, steps):
     passing = [index for index in range(count) if ends[index]]
     if passing:
         raise SpiceError(f"points {passing[:8]} pass even at the low end of their bisection")
-    for _ in range(steps):
-        middle = [(below + above) / 2 for below, above in zip(low, high)]
+    while True:
+        middle = [(below + above) / 2 if above - below > resolution else None for below, above in zip(low, high)]
+        if all(value is None for value in middle):
+            return high
         for index, passed in enumerate(judge(middle)):
+            if middle[index] is None:
+                continue
+            if passed is None:
+                raise SpiceError(f"point {index} was not judged")
             if passed:
                 high[index] = middle[index]
             else:
                 low[index] = middle[index]
-    return high
 
 
 class Judge:
     """Runs the flops of given values, point after point, in a few decks at once and tells which work. The first
     call also runs every point's reference."""
 
-    def __init__(self, cell, corner, points, folder, decks=CONSTRAINT_DECKS):
+    def __init__(self, cell, corner, points, folder, size=COPIES_PER_DECK):
         self.cell, self.corner, self.points, self.folder = cell, corner, points, Path(folder)
         order = sorted(range(len(points)), key=lambda index: (points[index].related_ns, points[index].constrained_ns))
-        size = math.ceil(len(points) / decks)
         self.groups = [order[first:first + size] for first in range(0, len(order), size)]
         self.lines = [timeline([points[index] for index in group]) for group in self.groups]
         self.references = {}
@@ -723,7 +746,10 @@ class Judge:
         for number, (group, line) in enumerate(zip(self.groups, self.lines)):
             # references sit at the far offset, where the data, reset or pulse cannot disturb the flop
             layout = [(index, None) for index in group if index not in self.references]
-            layout += [(at % count, at) for at in range(len(values)) if at % count in group]
+            layout += [(at % count, at) for at in range(len(values))
+                       if at % count in group and values[at] is not None]
+            if not layout:
+                continue
             trials = [trial(self.points[index], line.far if at is None else values[at], line)
                       for index, at in layout]
             deck, outputs = trial_deck(self.cell, self.corner, trials, LOADS_PF[0], f"constraints, call {self.calls}")
@@ -752,25 +778,25 @@ def short_of(value, kind):
     return 0.7 * value if kind in PULSES else value - SHORT * abs(value)
 
 
-def constraint_points():
+def constraint_points(saves=CONSTRAINT_SAVES):
     points = []
     for kind in ("setup", "hold"):
         for edge in (1, 0):
             for related in CONSTRAINT_ENTRIES:
                 for constrained in CONSTRAINT_ENTRIES:
-                    for save in (0, 1):
+                    for save in saves:
                         points.append(Point(kind, edge, save, 0, SLEWS_NS[related], SLEWS_NS[constrained]))
     for kind in ("recovery", "removal"):
         for related in CONSTRAINT_ENTRIES:
             for constrained in CONSTRAINT_ENTRIES:
-                for save in (0, 1):
+                for save in saves:
                     points.append(Point(kind, 1, save, 0, SLEWS_NS[related], SLEWS_NS[constrained]))
     middle = SLEWS_NS[PULSE_ENTRY]
     for kind in ("clock_high", "clock_low"):
         for edge in (1, 0):
-            for save in (0, 1):
+            for save in saves:
                 points.append(Point(kind, edge, save, 0, middle, middle))
-    for save in (0, 1):
+    for save in saves:
         for clock in (0, 1):
             points.append(Point("reset_low", 0, save, clock, middle, middle))
     return points
@@ -789,8 +815,7 @@ def constraints(cell, corner, folder):
     points = constraint_points()
     judge = Judge(cell, corner, points, folder)
     ends = [bracket(point) for point in points]
-    steps = math.ceil(math.log2(max(high - low for low, high in ends) / RESOLUTION_S))
-    found = bisect(judge, [low for low, _ in ends], [high for _, high in ends], steps)
+    found = bisect(judge, [low for low, _ in ends], [high for _, high in ends], RESOLUTION_S)
 
     # worst side state of every entry
     entries = {}

@@ -94,23 +94,30 @@ def test_bisection_stops_by_count():
     calls = []
 
     def judge(values):
-        calls.append(len(values))
-        return [value >= limits[index % len(limits)] for index, value in enumerate(values)]
+        calls.append(sum(value is not None for value in values))
+        return [None if value is None else value >= limits[index % len(limits)] for index, value in enumerate(values)]
 
-    result = flopchar.bisect(judge, [-1.0] * 3, [1.0] * 3, 10)
-    assert calls == [6] + [3] * 10
+    # brackets of 2 halve ten times to under 2.1 / 1024, the narrower one of 1 nine times
+    result = flopchar.bisect(judge, [-1.0, -1.0, 0.0], [1.0, 1.0, 1.0], 2.1 / 2 ** 10)
+    assert calls == [6] + [3] * 9 + [2]
     for value, limit in zip(result, limits):
         assert limit <= value <= limit + 2.0 / 2 ** 10
 
 
+def test_bisection_fails_when_a_point_is_not_judged():
+    with pytest.raises(SpiceError):
+        flopchar.bisect(lambda values: [None if index == 0 and len(values) == 1 else value >= 0.5
+                                        for index, value in enumerate(values)], [0.0], [1.0], 0.1)
+
+
 def test_bisection_that_never_passes_raises():
     with pytest.raises(SpiceError):
-        flopchar.bisect(lambda values: [False] * len(values), [0.0], [1.0], 8)
+        flopchar.bisect(lambda values: [False] * len(values), [0.0], [1.0], 1 / 2 ** 8)
 
 
 def test_bisection_that_always_passes_raises():
     with pytest.raises(SpiceError):
-        flopchar.bisect(lambda values: [True] * len(values), [0.0], [1.0], 8)
+        flopchar.bisect(lambda values: [True] * len(values), [0.0], [1.0], 1 / 2 ** 8)
 
 
 def test_short_of_a_negative_limit_goes_further_below_zero():

@@ -51,14 +51,12 @@ The areas are those of `signoff run signoff/lumora.toml` on the current sources.
 ## Characterising the retention flop
 
 LURDFF_X1 is characterised on its extracted netlist by lumora/flopchar.py, one
-corner at a time:
+corner at a time, and `make` runs it for tt and ss:
 
-    signoff extract signoff/lumora.toml LURDFF_X1
     build/venv/bin/python -m lumora.flopchar --corner tt --corner ss
 
 Each corner writes build/char/CORNER/LURDFF_X1.json in the form that
-lumora/characterise.py gives the other cells. It takes about 100 ngspice runs
-and 25 minutes on 8 cores, most of it in the constraint search.
+lumora/characterise.py gives the other cells.
 
 Delays, slews and energies come from one transient per load and side state, in
 which every measured output edge follows an opposite edge of the same output one
@@ -67,20 +65,22 @@ is SAVE for the clock arcs and SAVE with CLK for the reset arcs. RESTORE is held
 low, as sign-off's `legal` holds it, except for the two edges that give its
 capacitance, which come with the clock low.
 
-Setup, hold, recovery, removal and the least pulse widths are bisected on many
-copies of the flop in a few decks, so that one step of the bisection serves
-every copy. We judge a value as sign-off does. It works when, against a
-reference run with the data, reset or pulse edge far from the clock:
+Setup, hold, recovery, removal and the least pulse widths are bisected with one
+flop copy in each deck. A deck's time grows faster than its number of copies,
+because each copy's edges set the time steps of all of them, so one copy a deck
+is the cheapest way. Constraints are searched with SAVE high, which adds the
+balloon's write stacks to the slave's load and reaches no device of the master.
+We judge a value as sign-off does. It works when, against a reference run with
+the data, reset or pulse edge far from the clock:
 
 - Q and Q_N end at their new (or held) levels,
 - no output glitches by more than 2 % of the swing beyond the reference,
 - each switching output's delay is pushed out by under 1 %.
 
-We take the least value that works, to 1.1 ps, and the largest of it over SAVE
-(and over CLK for a RESET_B pulse). The flop must then be disturbed 30 % short
-of that value, which for a negative setup or hold means 30 % of its size further
-below zero, as sign-off takes it. Entries where it is not are listed under
-`notes` in the JSON. At tt these are only entries within a picosecond of zero.
+We take the least value that works, to 8.8 ps or finer. The flop must then be
+disturbed 30 % short of that value, which for a negative setup or hold means 30 %
+of its size further below zero. Entries where it is not are listed under `notes`
+in the JSON and printed by the characteriser.
 
 ## Where things are
 
