@@ -147,7 +147,7 @@ def sequence_deck(cell, corner, title, sequences, options=OPTIONS):
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {pwl(run.drives[pin], corner.supply(cell.related(pin)))} ]")
         for output in cell.outputs:
             lines.append(f"alter cload_{output.lower()} = {run.load_pf * 1e-12:.6e}")
-        lines.append(f"tran {run.step:.4e} {run.stop:.6e} 0 {MAX_STEP_S:.4e}")
+        lines.append(f"tran {run.step:.4e} {run.stop:.6e} 0 {max(MAX_STEP_S, run.stop / 2000):.4e}")
         lines.append(f"wrdata {run.name}.txt " + " ".join(probes))
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
@@ -450,7 +450,8 @@ def leakage_sequence(index, state, stored):
     for pin, at in (("D", 11e-9), ("SAVE", 11e-9), ("RESET_B", 13e-9)):
         if state[pin] != held[pin]:
             drives[pin].toggle(at, quick)
-    return Sequence(f"leak.{index}", drives, [], LOADS_PF[0], 40e-9, 10e-12)
+    # the inner nodes of off stacks charge by leakage alone, so the state is held for 2 us before it is read
+    return Sequence(f"leak.{index}", drives, [], LOADS_PF[0], 2e-6, 10e-12)
 
 
 def leakage(cell, corner, folder):
@@ -499,8 +500,11 @@ PULSES = ("clock_high", "clock_low", "reset_low")
 
 def bracket(point):
     """(low, high) of a bisection (s): the low end must fail and the high end pass."""
+    # A reset pulse must outlast the clear of both latches, about 0.7 ns at tt and more at ss
+    if point.kind in PULSES:
+        return 0.0, (0.5 * (ramp_ns(point.related_ns) + ramp_ns(point.constrained_ns)) + 2.0) * 1e-9
     span = (0.5 * (ramp_ns(point.related_ns) + ramp_ns(point.constrained_ns)) + 0.4) * 1e-9
-    return (0.0, span) if point.kind in PULSES else (-span, span)
+    return -span, span
 
 
 @dataclass

@@ -20,7 +20,7 @@ MAIN_POWER = "VDD"
 INPUT_KEYS = ("cell", "corner", "supplies", "index", "capacitance_pf", "arcs", "leakage_pw")
 CORNER_KEYS = ("name", "process", "vdd", "temp", "vddl")
 EDGES = ("rise", "fall")
-ARC_TYPES = ("combinational", "rising_edge", "clear")
+ARC_TYPES = ("combinational", "rising_edge", "clear", "preset")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
 
@@ -379,6 +379,8 @@ class CellBuilder:
                 if self.entry["kind"] != "retention" or self.entry["flop"]["clear"].strip().lstrip("!") != related:
                     raise LibertyError(f"{where}: a clear arc must come from the flop's clear pin")
                 edge, timing_type, sense = clear_edge(self.entry, pin)
+                if kind != timing_type:
+                    raise LibertyError(f"{where}: type {kind}, but the clear pin makes {pin} a {timing_type} arc")
                 edges = (edge,)
                 absent = "fall" if edge == "rise" else "rise"
                 for name in (f"cell_{absent}", f"{absent}_transition"):
