@@ -9,7 +9,6 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := LUSHRCC_X1 LUISOLO_X1 LUHDR_X4 LURDFF_X1
 GATES := LUSHRCC_X1 LUISOLO_X1 LUHDR_X4
-FLOPS := LURDFF_X1
 KIT := sg13g2_inv_1 sg13g2_and2_1
 CORNERS := tt ss
 
@@ -32,7 +31,7 @@ extracted: views
 
 characterise: extracted
 	$(PYTHON) -m lumora.characterise $(GATES) $(addprefix --corner ,$(CORNERS))
-	$(PYTHON) -m lumora.flopchar $(FLOPS) $(addprefix --corner ,$(CORNERS))
+	$(PYTHON) -m lumora.flopchar $(addprefix --corner ,$(CORNERS))
 
 # Liberty of every corner from the characterisation in build/char, and the Verilog models
 liberty: characterise
