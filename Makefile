@@ -12,9 +12,9 @@ GATES := LUSHRCC_X1 LUISOLO_X1 LUHDR_X4
 KIT := sg13g2_inv_1 sg13g2_and2_1
 CORNERS := tt ss
 
-.PHONY: all views extracted characterise liberty verilog energy test unit signoff lock clean update-views
+.PHONY: all views extracted characterise liberty verilog energy datasheets test unit signoff lock clean update-views update-bench
 
-all: views liberty verilog energy
+all: views liberty verilog energy datasheets
 
 $(VENV)/ready: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -44,6 +44,12 @@ verilog: liberty
 energy: liberty
 	$(PYTHON) -m lumora.energyreport --lib build/lib/lumora_tt_1p20V_25C.lib --out build/reports/energy.rst
 
+# Datasheets from both corners' Liberty, the layouts and the bench figures of the last whole sign-off
+BENCH_FIGURES := views/bench/values.csv
+
+datasheets: liberty
+	$(PYTHON) -m lumora.datasheet $(CELLS) --lib build/lib --gds build/gds --bench $(BENCH_FIGURES) --out build/doc/cells
+
 # Unit tests, rule-pair DRC included, then the whole sign-off on a fresh build
 test: all unit signoff
 
@@ -57,7 +63,7 @@ lock:
 	signoff lock
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/reports build/signoff
+	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/reports build/doc build/bench build/signoff
 
 # Refresh the committed views and the energy report from a build; sign-off compares the views
 update-views: all
@@ -66,3 +72,12 @@ update-views: all
 	cp build/lib/*.lib views/lib/
 	cp build/verilog/*.v views/verilog/
 	cp build/reports/energy.rst doc/energy.rst
+	mkdir -p doc/cells
+	cp build/doc/cells/*.rst build/doc/cells/*.png doc/cells/
+
+# Keep the bench figures of the last whole sign-off run for the datasheets, with the commit it ran on
+update-bench:
+	test -f build/signoff/lumora/spec/values.csv
+	mkdir -p views/bench
+	{ echo "# Copied by make update-bench from the spec figures of signoff run signoff/lumora.toml at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ":(exclude)views/bench" || echo " with changes not yet committed")"; \
+	  cat build/signoff/lumora/spec/values.csv; } > $(BENCH_FIGURES)
