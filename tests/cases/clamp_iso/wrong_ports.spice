@@ -1,0 +1,9 @@
+* LUISOLO_X1 without its ISO_N port, for the bench's port check
+.subckt LUISOLO_X1 A Y VDD VSS
+X0 Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+X1 Y A VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+.ends LUISOLO_X1
+.subckt sg13g2_inv_1 Y A VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends sg13g2_inv_1
