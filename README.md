@@ -13,7 +13,7 @@ them all.
 
 Two commands, from the repository's root:
 
-    make          # builds the library into build/: layouts, LEF, extraction, characterisation, Liberty, Verilog
+    make          # builds the library into build/: layouts, LEF, extraction, characterisation, Liberty, Verilog, datasheets
     make test     # unit tests, the rule-pair DRC, then the whole sign-off
 
 `make` creates a Python environment in build/venv from requirements.txt
@@ -82,6 +82,30 @@ disturbed 30 % short of that value, which for a negative setup or hold means 30 
 of its size further below zero. Entries where it is not are listed under `notes`
 in the JSON and printed by the characteriser.
 
+## Benches and datasheets
+
+Each first-wave cell has a bench of its own, which `signoff` runs as a command on
+the extracted netlist at every corner and temperature that the specification's
+rows name. A bench is a Python module that writes its ngspice decks on signoff's
+model header and prints its figures as `name = value`. It can also be run alone
+at a corner of the specification, on the netlists that `make` extracts:
+
+    build/venv/bin/python -m lumora.clampbench --corner ss --temp 125
+
+| bench | module | cell | method |
+|---|---|---|---|
+| shifter_rcc | lumora/shifterbench.py | LUSHRCC_X1 | doc/benches/shifter_rcc.rst |
+| header_x4 | lumora/headerbench.py | LUHDR_X4 | doc/benches/header_x4.rst |
+| retention_x1 | lumora/retentionbench.py | LURDFF_X1 | doc/benches/retention_x1.rst |
+| clamp_iso | lumora/clampbench.py | LUISOLO_X1 | doc/benches/clamp_iso.rst |
+
+`make` writes a datasheet for every cell in build/doc/cells/, and
+`make update-views` copies them to doc/cells/, which sign-off compares with the
+build. A datasheet takes the bench figures from views/bench/values.csv, whose first
+line names the sign-off run that made them. After a whole
+`signoff run signoff/lumora.toml`, `make update-bench` refreshes that file from the
+run, and `make update-views` the datasheets.
+
 ## Where things are
 
 | path | content |
@@ -93,6 +117,8 @@ in the JSON and printed by the characteriser.
 | lumora/lef.py, lumora/library.py | LEF writer; the build of every cell's views |
 | lumora/spice.py, lumora/characterise.py, lumora/flopchar.py | ngspice runs, the characteriser of combinational cells and of the retention flop |
 | lumora/energyreport.py | energy per transition beside the nearest kit cell, from both Liberty files |
+| lumora/bench.py and lumora/*bench.py | the benches' command line and setting, and one bench per cell |
+| lumora/datasheet.py | datasheets from cells.toml, both Liberty files, the layout and the bench figures |
 | lumora/liberty.py | Liberty builder, one library per corner from the characterisation JSON, and its reader |
 | lumora/verilog.py | Verilog models, supply-aware under `USE_POWER_PINS`, with specify delays from the Liberty |
 | lumora/kitdrc.py | the kit's DRC runner and report reader |
@@ -101,6 +127,7 @@ in the JSON and printed by the characteriser.
 | lumora/gridpads.py | the power grid's Metal2 pads on the rails, read from pdngen, and their clearance to a cell's Metal2 |
 | cells/ | CDL schematics, sizes.toml, cells.toml (pins, functions, related supplies, kind) |
 | views/lef/, views/lib/, views/verilog/ | committed LEF, Liberty and Verilog views, refreshed by `make update-views` |
+| views/bench/values.csv | bench figures of the last whole sign-off run, refreshed by `make update-bench` |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests; cases/ holds inputs we wrote, faults/ the planted faults |
-| doc/ | design review table, characterisation method, energy beside the kit (generated) |
+| doc/ | design review table, characterisation method, energy beside the kit (generated), bench methods, datasheets (generated) |
