@@ -109,8 +109,9 @@ and names what will cover it.
      - The minimum-VDDL row is also held from -40 C to 125 C at each corner
        (signoff's ``at``), and the leakage rows are taken at 125 C at every
        corner. The ff corner will bring its own rows.
-     - Open, the rows ``rcc_min_vddl_temp``, ``header_leak``,
-       ``retention_leak`` and ``clamp_current``.
+     - ``rcc_min_vddl_temp`` through the shifter_rcc bench, whose worst case
+       is indeed ss -40 C (doc/benches/shifter_rcc.rst). Open for the rows
+       ``header_leak``, ``retention_leak`` and ``clamp_current``.
    * - 9
      - The kit's sg13g2.map lists only the metals, vias and a few markers, so
        front-end layers such as NWell and Activ cannot be taken from it.

@@ -41,7 +41,7 @@ signoff/pending with its reason, and the list must be empty before a release.
 
 | cell | function | supplies | area | state |
 |---|---|---|---|---|
-| LUSHRCC_X1 | Y = A, from VDDL to VDD | VDD rail, VDDL Metal2 pin, VSS | 18.144 um2 | drawn checks pass |
+| LUSHRCC_X1 | Y = A, from VDDL to VDD | VDD rail, VDDL Metal2 pin, VSS | 18.144 um2 | drawn checks pass, shifter_rcc rows met |
 | LUISOLO_X1 | Y = A & ISO_N, clamps low | VDD rail, VSS | 9.072 um2 | drawn checks pass |
 | LUHDR_X4 | VDD = TVDD while SLEEP is low | TVDD Metal2 pin, VDD rail (switched), VSS | 59.875 um2 | drawn checks pass, bench not written |
 | LURDFF_X1 | D flop with SAVE and RESTORE | VDD rail, TVDD Metal2 pin, VSS | 94.349 um2 | drawn checks pass, bench not written |
@@ -93,6 +93,7 @@ in the JSON and printed by the characteriser.
 | lumora/lef.py, lumora/library.py | LEF writer; the build of every cell's views |
 | lumora/spice.py, lumora/characterise.py, lumora/flopchar.py | ngspice runs, the characteriser of combinational cells and of the retention flop |
 | lumora/energyreport.py | energy per transition beside the nearest kit cell, from both Liberty files |
+| lumora/bench.py, lumora/shifterbench.py | benches that signoff runs as commands; the shifter_rcc bench of LUSHRCC_X1 |
 | lumora/liberty.py | Liberty builder, one library per corner from the characterisation JSON, and its reader |
 | lumora/verilog.py | Verilog models, supply-aware under `USE_POWER_PINS`, with specify delays from the Liberty |
 | lumora/kitdrc.py | the kit's DRC runner and report reader |
@@ -103,4 +104,4 @@ in the JSON and printed by the characteriser.
 | views/lef/, views/lib/, views/verilog/ | committed LEF, Liberty and Verilog views, refreshed by `make update-views` |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests; cases/ holds inputs we wrote, faults/ the planted faults |
-| doc/ | design review table, characterisation method, energy beside the kit (generated) |
+| doc/ | design review table, characterisation method, energy beside the kit (generated), bench methods (doc/benches/) |
