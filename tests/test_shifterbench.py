@@ -173,6 +173,13 @@ def test_missing_liberty_fails(tmp_path):
                                    VDD)
 
 
+def test_garbled_liberty_fails(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (garbled) {\n  cell (LUSHRCC_X1) {\n    area : ;\n")
+    with pytest.raises(liberty.LibertyError):
+        shifterbench.liberty_power(garbled, kitcheck.liberty_path("tt"), {"rise": 1e-10, "fall": 1e-10}, VDD)
+
+
 # on ngspice, at tt
 
 @pytest.fixture(scope="module")
