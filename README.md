@@ -41,7 +41,7 @@ signoff/pending with its reason, and the list must be empty before a release.
 
 | cell | function | supplies | area | state |
 |---|---|---|---|---|
-| LUSHRCC_X1 | Y = A, from VDDL to VDD | VDD rail, VDDL Metal2 pin, VSS | 18.144 um2 | drawn checks pass |
+| LUSHRCC_X1 | Y = A, from VDDL to VDD | VDD rail, VDDL Metal2 pin, VSS | 18.144 um2 | drawn checks pass, shifter_rcc rows met |
 | LUISOLO_X1 | Y = A & ISO_N, clamps low | VDD rail, VSS | 9.072 um2 | drawn checks pass |
 | LUHDR_X4 | VDD = TVDD while SLEEP is low | TVDD Metal2 pin, VDD rail (switched), VSS | 59.875 um2 | drawn checks pass, bench not written |
 | LURDFF_X1 | D flop with SAVE and RESTORE | VDD rail, TVDD Metal2 pin, VSS | 94.349 um2 | drawn checks pass, bench not written |
