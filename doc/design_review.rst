@@ -67,7 +67,8 @@ and names what will cover it.
        run with "rc" parasitics, and the header count set from the SW domain's
        current at ss.
      - The goal ``LUHDR_X4.area_um2`` is met (59.875 um2, 20 fingers of
-       0.58 um). Open, the header_x4 bench (``header_drop``).
+       0.58 um). The header_x4 bench on the rc netlist meets ``header_drop``
+       with 3.57 % at ss (38.5 mV at 150 uA) and 2.20 % at tt.
    * - 5
      - The SW clock was a free-running port and a controller step lasts
        30.5 us, so at 10 MHz about 310 rising edges fall inside one RESTORE
@@ -109,7 +110,8 @@ and names what will cover it.
      - The minimum-VDDL row is also held from -40 C to 125 C at each corner
        (signoff's ``at``), and the leakage rows are taken at 125 C at every
        corner. The ff corner will bring its own rows.
-     - Open, the rows ``rcc_min_vddl_temp``, ``header_leak``,
+     - ``header_leak`` is met by the header_x4 bench: 31.3 nA at tt 125 C and
+       4.45 nA at ss 125 C. Open, the rows ``rcc_min_vddl_temp``,
        ``retention_leak`` and ``clamp_current``.
    * - 9
      - The kit's sg13g2.map lists only the metals, vias and a few markers, so

@@ -96,6 +96,7 @@ in the JSON and printed by the characteriser.
 | lumora/liberty.py | Liberty builder, one library per corner from the characterisation JSON, and its reader |
 | lumora/verilog.py | Verilog models, supply-aware under `USE_POWER_PINS`, with specify delays from the Liberty |
 | lumora/kitdrc.py | the kit's DRC runner and report reader |
+| lumora/bench.py, lumora/headerbench.py | bench command lines for signoff; the header_x4 bench of LUHDR_X4 |
 | lumora/kitcheck.py | our characteriser's delays on sg13g2_inv_1 and sg13g2_and2_1 against the kit's Liberty |
 | lumora/assembly.py, lumora/islands.py | cells placed together for layout tests; well clearance around TVDD islands |
 | lumora/gridpads.py | the power grid's Metal2 pads on the rails, read from pdngen, and their clearance to a cell's Metal2 |
@@ -103,4 +104,4 @@ in the JSON and printed by the characteriser.
 | views/lef/, views/lib/, views/verilog/ | committed LEF, Liberty and Verilog views, refreshed by `make update-views` |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests; cases/ holds inputs we wrote, faults/ the planted faults |
-| doc/ | design review table, characterisation method, energy beside the kit (generated) |
+| doc/ | design review table, characterisation method, bench methods (doc/benches/), energy beside the kit (generated) |
