@@ -67,7 +67,8 @@ and names what will cover it.
        run with "rc" parasitics, and the header count set from the SW domain's
        current at ss.
      - The goal ``LUHDR_X4.area_um2`` is met (59.875 um2, 20 fingers of
-       0.58 um). Open, the header_x4 bench (``header_drop``).
+       0.58 um). The header_x4 bench on the rc netlist meets ``header_drop``
+       with 3.57 % at ss (38.5 mV at 150 uA) and 2.20 % at tt.
    * - 5
      - The SW clock was a free-running port and a controller step lasts
        30.5 us, so at 10 MHz about 310 rising edges fall inside one RESTORE
@@ -110,8 +111,10 @@ and names what will cover it.
        (signoff's ``at``), and the leakage rows are taken at 125 C at every
        corner. The ff corner will bring its own rows.
      - ``rcc_min_vddl_temp`` through the shifter_rcc bench, whose worst case
-       is indeed ss -40 C (doc/benches/shifter_rcc.rst). Open for the rows
-       ``header_leak``, ``retention_leak`` and ``clamp_current``.
+       is indeed ss -40 C (doc/benches/shifter_rcc.rst). ``header_leak`` is
+       met by the header_x4 bench: 31.3 nA at tt 125 C and 4.45 nA at ss
+       125 C. ``clamp_current`` is met by the clamp_iso bench: 2.01 nA at tt
+       125 C and 0.27 nA at ss 125 C. Open, ``retention_leak``.
    * - 9
      - The kit's sg13g2.map lists only the metals, vias and a few markers, so
        front-end layers such as NWell and Activ cannot be taken from it.

@@ -43,7 +43,7 @@ signoff/pending with its reason, and the list must be empty before a release.
 |---|---|---|---|---|
 | LUSHRCC_X1 | Y = A, from VDDL to VDD | VDD rail, VDDL Metal2 pin, VSS | 18.144 um2 | drawn checks pass, shifter_rcc rows met |
 | LUISOLO_X1 | Y = A & ISO_N, clamps low | VDD rail, VSS | 9.072 um2 | drawn checks pass |
-| LUHDR_X4 | VDD = TVDD while SLEEP is low | TVDD Metal2 pin, VDD rail (switched), VSS | 59.875 um2 | drawn checks pass, bench not written |
+| LUHDR_X4 | VDD = TVDD while SLEEP is low | TVDD Metal2 pin, VDD rail (switched), VSS | 59.875 um2 | drawn checks pass, header_x4 bench meets its rows |
 | LURDFF_X1 | D flop with SAVE and RESTORE | VDD rail, TVDD Metal2 pin, VSS | 94.349 um2 | drawn checks pass, bench not written |
 
 The areas are those of `signoff run signoff/lumora.toml` on the current sources.
@@ -122,6 +122,7 @@ run, and `make update-views` the datasheets.
 | lumora/liberty.py | Liberty builder, one library per corner from the characterisation JSON, and its reader |
 | lumora/verilog.py | Verilog models, supply-aware under `USE_POWER_PINS`, with specify delays from the Liberty |
 | lumora/kitdrc.py | the kit's DRC runner and report reader |
+| lumora/bench.py, lumora/headerbench.py | bench command lines for signoff; the header_x4 bench of LUHDR_X4 |
 | lumora/kitcheck.py | our characteriser's delays on sg13g2_inv_1 and sg13g2_and2_1 against the kit's Liberty |
 | lumora/assembly.py, lumora/islands.py | cells placed together for layout tests; well clearance around TVDD islands |
 | lumora/gridpads.py | the power grid's Metal2 pads on the rails, read from pdngen, and their clearance to a cell's Metal2 |
