@@ -118,7 +118,7 @@ def report(figures):
 
 def main(name, cells, measure, arguments=None):
     """A bench's command line: under signoff with no arguments, or alone with --corner."""
-    parser = argparse.ArgumentParser(prog=f"python -m lumora.{name}",
+    parser = argparse.ArgumentParser(prog=f"python -m lumora.{Path(sys.argv[0]).stem}",
                                      description=f"The {name} bench, under signoff or alone at a corner.")
     parser.add_argument("--corner", help="run alone at this corner of the specification")
     parser.add_argument("--temp", type=float, help="temperature in C, alone only (default: the corner's)")
