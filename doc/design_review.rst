@@ -141,13 +141,15 @@ and names what will cover it.
        up in the same state, so a RESTORE too weak to write a 0 at ss still gives
        ``lost_values`` = 0, while on silicon some slaves wake at 1.
      - high
-     - Not built yet. When built, the retention bench must save the complement
-       of each tested value into the balloon before the tested SAVE. After
-       power-up it must clock the complement into the flop and return CLK low
-       before the RESTORE pulse, and every wrong result counts in
-       ``lost_values``.
-     - Open, the retention_x1 bench (``retention_kept``). The case stands on
-       the pending list.
+     - The retention bench saves the complement of each tested value into the
+       balloon before the tested SAVE. After power-up it clocks the complement
+       into the flop and returns CLK low before the RESTORE pulse, and every
+       wrong result counts in ``lost_values``.
+     - The retention_x1 bench (``retention_kept``, doc/benches/retention_x1.rst)
+       saves the complement before each value, clocks the complement in after
+       the wake-up and checks that it stands on Q before RESTORE. It runs in
+       both supply orders and counts every wrong Q and Q_N. With SAVE and
+       RESTORE exchanged it loses all 8 values.
    * - 13
      - The sequence simulation keeps the kit cells of SW rows powered in sleep,
        because only our cells have supply-aware models and signoff takes every
@@ -167,8 +169,9 @@ and names what will cover it.
      - Not built yet. When built, the controller must pulse RESET_B low for one
        cycle once VVDD is up and before the RESTORE pulse. RESET_B must never
        change the balloon, so that RESTORE still returns the saved values.
-     - Open, the block's sequence simulation and the retention bench with a
-       RESET_B pulse ahead of RESTORE. The case stands on the pending list.
+     - The retention_x1 bench pulses RESET_B low after the wake-up and releases
+       it 90 ns before RESTORE, and both values are restored. The block's
+       sequence simulation is open, and the case stands on the pending list.
    * - 15
      - The SW clock enable goes from the 32 kHz controller through a shifter
        straight into sg13g2_lgcp_1, which is clocked by the unrelated port

@@ -176,7 +176,9 @@ def _vector(wave, name):
 
 def _time(wave, begin, end):
     time = _vector(wave, "time")
-    if len(time) < 2 or numpy.any(numpy.diff(time) < 0):
+    if len(time) < 2:
+        raise SpiceError("the waveform has fewer than two samples")
+    if numpy.any(numpy.diff(time) < 0):
         raise SpiceError("the waveform's time runs backwards")
     if begin < time[0] or end > time[-1]:
         raise SpiceError(f"the waveform spans {time[0]:.4g} to {time[-1]:.4g} s, not {begin:.4g} to {end:.4g} s")
@@ -205,10 +207,10 @@ def sleep_current_na(wave, begin, end, swing):
     """Mean current out of TVDD over [begin, end] in nA, with VDD down and TVDD up throughout."""
     time = _time(wave, begin, end)
     inside = (time >= begin) & (time <= end)
-    vdd = _vector(wave, "v(vdd)")[inside]
-    tvdd = _vector(wave, "v(tvdd)")[inside]
     if inside.sum() < 2:
         raise SpiceError(f"fewer than two samples between {begin:.4g} and {end:.4g} s")
+    vdd = _vector(wave, "v(vdd)")[inside]
+    tvdd = _vector(wave, "v(tvdd)")[inside]
     if vdd.max() > 0.01 * swing or tvdd.min() < 0.99 * swing:
         raise SpiceError("VDD is not down or TVDD not up through the sleep window")
     current = -_vector(wave, "i(vtvdd)")
@@ -322,8 +324,15 @@ def retention_runs(setting, ports):
 def measure(setting):
     ports = spice.subcircuit_ports(setting.netlist, CELL)
     counts, currents = retention_runs(setting, ports)
-    return {"lost_values": lost_values(counts), "balloon_leak_na": balloon_leak_na(currents),
-            "reset_to_restore_ns": reset_to_restore(setting, ports) * 1e9}
+    figures = {"lost_values": lost_values(counts), "balloon_leak_na": balloon_leak_na(currents)}
+
+    # A flop that loses values has no reset-to-restore time, and its search would fail before lost_values is
+    # printed, so the search runs only on a flop that keeps both.
+    if figures["lost_values"] == 0:
+        figures["reset_to_restore_ns"] = reset_to_restore(setting, ports) * 1e9
+    else:
+        print(f"{NAME}: values lost, so no reset_to_restore_ns", file=sys.stderr)
+    return figures
 
 
 if __name__ == "__main__":

@@ -270,3 +270,18 @@ def test_swapped_save_and_restore_lose_every_value(slow_hot):
     ports[save], ports[restore] = ports[restore], ports[save]
     counts, _ = retentionbench.retention_runs(slow_hot, ports)
     assert retentionbench.lost_values(counts) == 8
+
+
+def test_no_race_search_for_a_flop_that_loses_values(monkeypatch, tmp_path):
+    def runs(setting, ports):
+        return counts((0, 2), (0, 2)), {case: 0.1 for case in CASES}
+
+    def search(setting, ports):
+        raise AssertionError("the race search ran")
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt LURDFF_X1 D CLK RESET_B SAVE RESTORE Q Q_N VDD TVDD VSS\n.ends\n")
+    setting = bench.Setting("tt", "tt", 1.2, 25.0, tmp_path / "header.spice", netlist, tmp_path)
+    monkeypatch.setattr(retentionbench, "retention_runs", runs)
+    monkeypatch.setattr(retentionbench, "reset_to_restore", search)
+    assert retentionbench.measure(setting) == {"lost_values": 4, "balloon_leak_na": 0.1}

@@ -44,7 +44,7 @@ signoff/pending with its reason, and the list must be empty before a release.
 | LUSHRCC_X1 | Y = A, from VDDL to VDD | VDD rail, VDDL Metal2 pin, VSS | 18.144 um2 | drawn checks pass |
 | LUISOLO_X1 | Y = A & ISO_N, clamps low | VDD rail, VSS | 9.072 um2 | drawn checks pass |
 | LUHDR_X4 | VDD = TVDD while SLEEP is low | TVDD Metal2 pin, VDD rail (switched), VSS | 59.875 um2 | drawn checks pass, bench not written |
-| LURDFF_X1 | D flop with SAVE and RESTORE | VDD rail, TVDD Metal2 pin, VSS | 94.349 um2 | drawn checks pass, bench not written |
+| LURDFF_X1 | D flop with SAVE and RESTORE | VDD rail, TVDD Metal2 pin, VSS | 94.349 um2 | drawn checks pass, retention_x1 bench met (doc/benches/retention_x1.rst) |
 
 The areas are those of `signoff run signoff/lumora.toml` on the current sources.
 
