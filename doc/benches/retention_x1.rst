@@ -175,7 +175,8 @@ tests/faults/save_restore_swapped.patch exchanges SAVE and RESTORE inside the
 cell in the balloon generator and the CDL alike. The balloon's write devices
 take their gates from RESTORE and the slave's restore devices from SAVE, and the
 two gate tracks trade names, so the devices keep their places. On the patched
-copy drc, lvs and abutment pass. The bench loses all 8 values, because each SAVE
+copy drc, lvs and abutment pass (``signoff run --only drc,lvs`` and
+``--only logic,abutment`` in a scratch copy after ``make views``). The bench loses all 8 values, because each SAVE
 pulse now restores the balloon into the slave and the final RESTORE pulse saves
 the complement instead of restoring v. signoff's logic check also fails on the
 patched copy, although it holds RESTORE low. It drives SAVE high while the slave
@@ -186,7 +187,7 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/lumora.toml retention_x1`` at
-commit f57d719, on the extracted netlists. signoff runs the bench at each corner's
+commit 7700ed5, on the extracted netlists. signoff runs the bench at each corner's
 own temperature and at 125 C, the ``at`` of ``retention_leak``, so ss runs twice
 at 125 C with the same result.
 
@@ -213,7 +214,14 @@ at 125 C with the same result.
 Both rows are met. ``retention_kept`` allows no lost value, and
 ``retention_leak`` allows 20 nA at 125 C, where the worst case is tt at 1.37 nA.
 One run of the bench at one corner takes about 80 s with one ngspice process, of
-which the bisection takes about 55 s.
+which the bisection takes about 55 s. signoff starts the four runs together, and
+the whole ``signoff sim`` took 84 s.
+
+``signoff run signoff/lumora.toml --only faults`` at the same commit passed all
+three faults. Under save_restore_swapped the bench gave 8 lost values at tt and
+at ss, so ``retention_kept`` went from met to failed. A bench that exits with an
+error does not count as a caught fault, so the bisection runs only when no value
+is lost, and a flop that loses values prints no ``reset_to_restore_ns``.
 
 Not covered
 -----------
