@@ -79,5 +79,5 @@ update-views: all
 update-bench:
 	test -f build/signoff/lumora/spec/values.csv
 	mkdir -p views/bench
-	{ echo "# Copied by make update-bench from the spec figures of signoff run signoff/lumora.toml at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ":(exclude)views/bench" || echo " with changes not yet committed")"; \
+	{ echo "# signoff run signoff/lumora.toml at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ":(exclude)views/bench" || echo " with changes not yet committed"), spec figures copied by make update-bench"; \
 	  cat build/signoff/lumora/spec/values.csv; } > $(BENCH_FIGURES)

@@ -44,6 +44,12 @@ edge. At tt this is a fraction of a fJ against about 7 to 11 fJ from VDD.
 Leakage is the DC power of each input state, a row per state and supply. A source that feeds the
 cell through a pin held high counts to that pin's supply.
 
+LURDFF_X1 has two stable states for each input state, so its leakage is read at the end of a transient
+that stores the value with SAVE high and then holds the state for 20 ms. The middle node of a save
+stack whose lower device is off charges by leakage alone, over milliseconds. After a 2 us hold the
+TVDD share read 13 % low at ss. A flop edge that moves no output (a pin energy) takes off the currents
+just before its window opens and at the window's end, which are those of its old and new states.
+
 Input capacitance is charge over swing at the second slew and the second load, the larger of the
 side states for each edge. ``capacitance`` is the mean of the rise and fall figures.
 

@@ -8,7 +8,8 @@ reading of the architecture, in which nothing was simulated, so their severities
 are our own estimate. Case 21 came from a place-and-route try of a 191-instance
 block with ten of each first-wave cell, routed by OpenROAD on the kit platform's
 power grid. Where a part is not built yet, the cover column says open
-and names what will cover it.
+and names what will cover it. Bench figures in the cover column are those of
+views/bench/values.csv, whose first line names the sign-off run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +115,8 @@ and names what will cover it.
        is indeed ss -40 C (doc/benches/shifter_rcc.rst). ``header_leak`` is
        met by the header_x4 bench: 31.3 nA at tt 125 C and 4.45 nA at ss
        125 C. ``clamp_current`` is met by the clamp_iso bench: 2.01 nA at tt
-       125 C and 0.27 nA at ss 125 C. Open, ``retention_leak``.
+       125 C and 0.27 nA at ss 125 C. ``retention_leak`` is met by the
+       retention_x1 bench: 1.37 nA at tt 125 C and 0.16 nA at ss 125 C.
    * - 9
      - The kit's sg13g2.map lists only the metals, vias and a few markers, so
        front-end layers such as NWell and Activ cannot be taken from it.

@@ -13,6 +13,7 @@ from lumora.liberty import LibertyError
 
 CORNERS = ("tt", "ss")
 LIMITS = ROOT / "signoff" / "lumora.limits.toml"
+CONFIG = ROOT / "signoff" / "lumora.toml"
 BENCH_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Delay, slew and energy entry: second slew and second load of our grid, as in the energy report
@@ -25,7 +26,9 @@ CONSTRAINT_ENTRY = (1, 1)
 KIT = {cell: (kit_cell, kit_pin, kit_related) for cell, (_, kit_cell, (kit_pin, kit_related))
        in energyreport.NEAREST.items()}
 
+# Largest image, in pixels
 IMAGE_WIDTH = 900
+IMAGE_HEIGHT = 360
 
 # A buffer is no shifter: its delay and size say nothing of ours, so only the energy is set beside it
 ENERGY_ONLY = {"LUSHRCC_X1"}
@@ -76,9 +79,13 @@ def bench_values(path):
     return lines[0][2:], values
 
 
-def spec_rows(path=LIMITS):
-    with open(path, "rb") as file:
-        return tomllib.load(file).get("spec", [])
+def spec_rows(paths=(LIMITS, CONFIG)):
+    """The specification's rows and our own, which the configuration adds."""
+    rows = []
+    for path in paths:
+        with open(path, "rb") as file:
+            rows += tomllib.load(file).get("spec", [])
+    return rows
 
 
 # Liberty figures
@@ -310,7 +317,9 @@ def bench_rows(name, rows, values):
             table.append((row["name"], row["figure"], _limit(row), "not run", "", ""))
             continue
         for where, value in found:
-            table.append((row["name"], row["figure"], _limit(row), where, value, "met" if _met(row, value) else "not met"))
+            status = "met" if _met(row, value) else "not met"
+            table.append((row["name"], row["figure"], _limit(row), where, value,
+                          f"{status}, stretch" if row.get("stretch") else status))
     return table
 
 
@@ -322,7 +331,7 @@ def text(name, entry, libraries, run, values, rows, kit, sources, image):
     function = ", ".join(f"{output} = {expression}" for output, expression in entry.get("function", {}).items())
     if function:
         lines += [f"Function: {function}.", ""]
-    lines += [f".. image:: {image}", f"   :alt: layout of {name}", "   :width: 600px", "",
+    lines += [f".. image:: {image}", f"   :alt: layout of {name}", "",
               f"Area: {_float(cell.get('area'), f'{name} area'):g} um2.", ""]
 
     lines += ["Pins and supplies", "-----------------", ""]
@@ -373,8 +382,8 @@ def text(name, entry, libraries, run, values, rows, kit, sources, image):
     lines.append("")
 
     lines += ["Bench figures", "-------------", "",
-              f"From the benches that signoff runs on the extracted netlist: {run}. Each row is the "
-              "specification's, at every corner and temperature it names.", ""]
+              f"From the benches that signoff runs on the extracted netlist, in the {run}. Each row is held "
+              "at every corner and temperature that it names. A stretch row is printed and gates nothing.", ""]
     lines += _table(["row", "figure", "limit", "where", "value", "status"], bench_rows(name, rows, values))
     lines.append("")
 
@@ -410,8 +419,8 @@ def render(gds, png):
     view.load_layer_props(str(layers.kit_lyp()))
     view.max_hier()
     view.zoom_fit()
-    height = max(100, round(IMAGE_WIDTH * box.height() / box.width() * 1.1))
-    view.save_image(str(png), IMAGE_WIDTH, height)
+    scale = min(IMAGE_WIDTH / box.width(), IMAGE_HEIGHT / box.height())
+    view.save_image(str(png), round(box.width() * scale * 1.05), round(box.height() * scale * 1.1))
 
 
 def main(arguments=None):

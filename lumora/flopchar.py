@@ -57,6 +57,10 @@ MAX_STEP_S = 100e-12
 # Leakage is read at the last step, where trapezoidal integration still rings after the edges
 LEAKAGE_OPTIONS = ".option klu method=gear reltol=1e-6 abstol=1e-15"
 
+# The inner nodes of off stacks charge by leakage alone, over milliseconds for the middle of the save stack, so a
+# leakage state is held this long before it is read
+LEAKAGE_HOLD_S = 20e-3
+
 
 # Input waveforms
 
@@ -164,9 +168,10 @@ def settled_as_expected(wave, windows, swing):
 
 
 def quiet_edge(cell, corner, pin, rising, wave, begin, end):
-    """Internal energy per supply and input charge of an edge that moves no output, less the static current
-    before and after the input's half-swing crossing."""
-    wave = _window(wave, begin, end)
+    """Internal energy per supply and input charge of an edge that moves no output, less the DC current of the
+    state before the input's half-swing crossing and of the state after it."""
+    old, new = statics(wave, begin, end)
+    wave = _window(wave, begin - QUIET_S, end)
     time_s = wave["time"]
     if len(time_s) < 3:
         raise SpiceError(f"{cell.name}: no samples between {begin} and {end}")
@@ -180,9 +185,9 @@ def quiet_edge(cell, corner, pin, rising, wave, begin, end):
             continue
         current = -wave[f"i(v{supply.lower()})"]
         total = volts * spice.integral(time_s, current, begin, end)
-        energy[supply] = total - volts * (current[0] * (t_in - begin) + current[-1] * (end - t_in))
+        energy[supply] = total - volts * (old[supply] * (t_in - begin) + new[supply] * (end - t_in))
     source = -wave[f"i(v{pin.lower()})"]
-    charge = spice.integral(time_s, source, begin, end) - (source[0] * (t_in - begin) + source[-1] * (end - t_in))
+    charge = spice.integral(time_s, source, begin, end) - (old[pin] * (t_in - begin) + new[pin] * (end - t_in))
     return energy, charge
 
 
@@ -450,8 +455,7 @@ def leakage_sequence(index, state, stored):
     for pin, at in (("D", 11e-9), ("SAVE", 11e-9), ("RESET_B", 13e-9)):
         if state[pin] != held[pin]:
             drives[pin].toggle(at, quick)
-    # the inner nodes of off stacks charge by leakage alone, so the state is held for 2 us before it is read
-    return Sequence(f"leak.{index}", drives, [], LOADS_PF[0], 2e-6, 10e-12)
+    return Sequence(f"leak.{index}", drives, [], LOADS_PF[0], LEAKAGE_HOLD_S, 10e-12)
 
 
 def leakage(cell, corner, folder):

@@ -88,6 +88,18 @@ def _pulse(points, at, width=PULSE_S):
     _ramp(points, at + width, 0)
 
 
+def save_values(levels, t, values):
+    """Each value clocked into the flop and then saved into the balloon, from time t; the time after the last."""
+    for value in values:
+        if levels["D"][-1][1] != value:
+            _ramp(levels["D"], t, value)
+        _ramp(levels["CLK"], t + STEP_S, 1)
+        _ramp(levels["CLK"], t + 2 * STEP_S, 0)
+        _pulse(levels["SAVE"], t + 3 * STEP_S)
+        t += 3 * STEP_S + PULSE_S + STEP_S
+    return t
+
+
 def power_up(order):
     """VDD and TVDD up one after the other, both at full swing by START_S."""
     if order not in ORDERS:
@@ -107,13 +119,7 @@ def schedule(case):
     t = START_S
 
     # save the complement, then the value
-    for value in (1 - case.value, case.value):
-        if levels["D"][-1][1] != value:
-            _ramp(levels["D"], t, value)
-        _ramp(levels["CLK"], t + STEP_S, 1)
-        _ramp(levels["CLK"], t + 2 * STEP_S, 0)
-        _pulse(levels["SAVE"], t + 3 * STEP_S)
-        t += 3 * STEP_S + PULSE_S + STEP_S
+    t = save_values(levels, t, (1 - case.value, case.value))
 
     # sleep
     _supply_ramp(levels["VDD"], t, 0)
@@ -243,13 +249,7 @@ def race_schedule(value, delay):
     levels = {"VDD": [(0.0, 1)], "TVDD": [(0.0, 1)], "D": [(0.0, 1 - value)], "CLK": [(0.0, 0)],
               "RESET_B": [(0.0, 1)], "SAVE": [(0.0, 0)], "RESTORE": [(0.0, 0)]}
     t = 2 * STEP_S
-    for level_now in (1 - value, value):
-        if levels["D"][-1][1] != level_now:
-            _ramp(levels["D"], t, level_now)
-        _ramp(levels["CLK"], t + STEP_S, 1)
-        _ramp(levels["CLK"], t + 2 * STEP_S, 0)
-        _pulse(levels["SAVE"], t + 3 * STEP_S)
-        t += 3 * STEP_S + PULSE_S + STEP_S
+    t = save_values(levels, t, (1 - value, value))
     _ramp(levels["D"], t, 1 - value)
     _ramp(levels["CLK"], t + STEP_S, 1)
     _ramp(levels["CLK"], t + 2 * STEP_S, 0)

@@ -1,6 +1,8 @@
+import dataclasses
 import math
 from pathlib import Path
 
+import numpy
 import pytest
 
 from lumora import flopchar, spice
@@ -139,3 +141,43 @@ def test_setup_deck_in_ngspice(tmp_path):
     reference = judge.references[0]
     assert reference.right and 0 < reference.delays["Q"] < reference.delays["Q_N"] < 1e-9
     assert not math.isinf(reference.glitch)
+
+
+# The leakage state, held on the schematic at ss
+
+def held_current(tmp_path, hold):
+    corner = spice.corners()["ss"]
+    cell = library_cell(flopchar.CELL, SCHEMATIC)
+    state, stored = flopchar.leakage_states()[1]
+    sequence = dataclasses.replace(flopchar.leakage_sequence(1, state, stored), stop=hold)
+    deck, outputs = flopchar.sequence_deck(cell, corner, "leakage", [sequence], flopchar.LEAKAGE_OPTIONS)
+    wave, = spice.run(spice.Run(tmp_path / f"hold_{hold:g}", deck, outputs))
+    return -wave["i(vtvdd)"][-1]
+
+
+def test_leakage_is_read_once_settled(tmp_path):
+    held = held_current(tmp_path, flopchar.LEAKAGE_HOLD_S)
+    assert held == pytest.approx(held_current(tmp_path, 10 * flopchar.LEAKAGE_HOLD_S), rel=0.01, abs=0)
+
+
+# Static current of a quiet edge
+
+def test_quiet_edge_static_from_before_the_window():
+    """ngspice's sample at the ramp's start can land just before the window; the first sample inside then carries
+    the input's displacement current, which must not be taken for the static current."""
+    corner = spice.corners()["tt"]
+    cell = library_cell(flopchar.CELL, SCHEMATIC)
+    begin, end = 1e-9, 2e-9
+    time = numpy.array([0.0, begin - 1e-16, begin + 5e-12, begin + 10e-12, begin + 20e-12, begin + 40e-12, end])
+    static = numpy.full(len(time), 1e-9)
+    spike = static.copy()
+    spike[2:4] = 1e-4
+    wave = {"time": time, "v(d)": numpy.interp(time, [begin, begin + 20e-12], [0.0, corner.vdd]),
+            "i(vvdd)": -spike, "i(vtvdd)": -static, "i(vd)": -spike}
+    energy, charge = flopchar.quiet_edge(cell, corner, "D", True, wave, begin, end)
+    inside = time >= begin
+    pulse = numpy.trapezoid(spike[inside], time[inside]) - 1e-9 * (end - begin)
+    assert energy["VDD"] == pytest.approx(corner.vdd * pulse, rel=1e-6, abs=0)
+    # the integral starts at the first sample inside, 5 ps late: 6e-21 J of static TVDD current
+    assert energy["TVDD"] == pytest.approx(0.0, abs=1e-20)
+    assert charge == pytest.approx(pulse, rel=1e-6, abs=0)
