@@ -26,6 +26,9 @@ CONSTRAINT_ENTRY = (1, 1)
 KIT = {cell: (kit_cell, kit_pin, kit_related) for cell, (_, kit_cell, (kit_pin, kit_related))
        in energyreport.NEAREST.items()}
 
+# Up to this many leakage rows are listed state by state
+FEW_STATES = 8
+
 # Largest image, in pixels
 IMAGE_WIDTH = 900
 IMAGE_HEIGHT = 360
@@ -248,6 +251,24 @@ def leakages(libraries, name):
     return rows
 
 
+def leakage_by_state(libraries, name):
+    """Leakage of each input state and supply, in nW, for cells with few states."""
+    found = {}
+    for corner in CORNERS:
+        for group in liberty.cell_group(libraries[corner][1], name).get_groups("leakage_power"):
+            key = (str(liberty.plain(group.get("related_pg_pin"))), str(liberty.plain(group.get("when"))))
+            value = _float(group.get("value"), f"{libraries[corner][0]} {name} leakage_power") * 1e-3
+            if corner in found.setdefault(key, {}):
+                raise LibertyError(f"{name}: two leakage_power groups for {key[1]} on {key[0]} at {corner}")
+            found[key][corner] = value
+    rows = []
+    for (supply, when), by_corner in found.items():
+        if set(by_corner) != set(CORNERS):
+            raise LibertyError(f"{name}: leakage for {when} on {supply} at one corner only")
+        rows.append((supply, when, *(by_corner[corner] for corner in CORNERS)))
+    return rows
+
+
 def kit_comparison(library, kit, name):
     """Our typical figures beside the nearest kit cell's, at the energy report's entry."""
     kit_cell, kit_pin, kit_related = KIT[name]
@@ -347,9 +368,12 @@ def text(name, entry, libraries, run, values, rows, kit, sources, image):
     loads = liberty.array(liberty.only(tt_library.get_groups("lu_table_template", "delay_5x5"), "delay_5x5"),
                           "index_2", "delay_5x5")[0]
     slew, load = index[ENTRY[0]], loads[ENTRY[1]]
-    lines += [f"Read from {libraries['tt'][0]} and {libraries['ss'][0]} at an input slew of {slew:g} ns "
-              f"(20 to 80 %) and a load of {load * 1e3:g} fF. Delays are taken at 50 %.", ""]
+    lines += [f"Read from {libraries['tt'][0]} and {libraries['ss'][0]}."]
     found = arcs(libraries, name)
+    if found or energies(libraries, name):
+        lines[-1] += (f" Tables are read at an input slew of {slew:g} ns (20 to 80 %) and a load of "
+                      f"{load * 1e3:g} fF, and delays are taken at 50 %.")
+    lines.append("")
     if found:
         lines += _table(["arc", "type", "output edge", "delay tt (ns)", "delay ss (ns)", "slew tt (ns)",
                          "slew ss (ns)"], found)
@@ -376,9 +400,14 @@ def text(name, entry, libraries, run, values, rows, kit, sources, image):
                       "arcs of different outputs must not be added.", ""]
         lines += _table(["arc", "supply", "edge", "tt (fJ)", "ss (fJ)"], found)
         lines.append("")
-    lines += ["Leakage over the input states of the Liberty file:", ""]
-    lines += _table(["supply", "states", "least tt (nW)", "least ss (nW)", "greatest tt (nW)", "greatest ss (nW)"],
-                    leakages(libraries, name))
+    by_state = leakage_by_state(libraries, name)
+    if len(by_state) <= FEW_STATES:
+        lines += ["Leakage of each input state of the Liberty file:", ""]
+        lines += _table(["supply", "state", "tt (nW)", "ss (nW)"], by_state)
+    else:
+        lines += ["Leakage over the input states of the Liberty file:", ""]
+        lines += _table(["supply", "states", "least tt (nW)", "least ss (nW)", "greatest tt (nW)",
+                         "greatest ss (nW)"], leakages(libraries, name))
     lines.append("")
 
     lines += ["Bench figures", "-------------", "",

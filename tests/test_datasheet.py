@@ -97,3 +97,8 @@ def test_shifter_is_compared_on_energy_only():
     kit = kitcheck.read_library(kitcheck.liberty_path("tt"), {"sg13g2_buf_1"})
     _, _, _, rows = datasheet.kit_comparison(libraries["tt"][1], kit, "LUSHRCC_X1")
     assert all(" energy, " in row[0] for row in rows) and len(rows) == 2
+
+
+def test_leakage_by_state_keeps_each_state():
+    libraries = datasheet.corner_libraries(CASES)
+    assert datasheet.leakage_by_state(libraries, "FALLING") == [("VDD", "!A", 3.0, 6.0), ("VDD", "A", 1.0, 2.0)]
