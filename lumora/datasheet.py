@@ -335,11 +335,11 @@ def bench_rows(name, rows, values):
             continue
         found = sorted((where, value) for (key, where), (value, _) in values.items() if key == row["name"])
         if not found:
-            table.append((row["name"], row["figure"], _limit(row), "not run", "", ""))
+            table.append((row["name"], row.get("about", row["figure"]), _limit(row), "not run", "", ""))
             continue
         for where, value in found:
             status = "met" if _met(row, value) else "not met"
-            table.append((row["name"], row["figure"], _limit(row), where, value,
+            table.append((row["name"], row.get("about", row["figure"]), _limit(row), where, value,
                           f"{status}, stretch" if row.get("stretch") else status))
     return table
 
@@ -413,7 +413,7 @@ def text(name, entry, libraries, run, values, rows, kit, sources, image):
     lines += ["Bench figures", "-------------", "",
               f"From the benches that signoff runs on the extracted netlist, in the {run}. Each row is held "
               "at every corner and temperature that it names. A stretch row is printed and gates nothing.", ""]
-    lines += _table(["row", "figure", "limit", "where", "value", "status"], bench_rows(name, rows, values))
+    lines += _table(["row", "about", "limit", "where", "value", "status"], bench_rows(name, rows, values))
     lines.append("")
 
     lines += ["Beside the kit", "--------------", ""]
