@@ -132,7 +132,13 @@ views/bench/values.csv, whose first line names the sign-off run that made them.
      - 3 x 3 constraint tables with several flop copies in one deck, at most
        eight kit cell types in AON_L, and stage budgets set from a measured CI
        run with 10 min to spare.
-     - Open, the measured CI stage times and the run counts per corner.
+     - The CI run at commit 0a5be35 on 2 cores took 2,025 s in all, 15 min
+       inside the 50 min that leave 10 min to spare. LURDFF_X1 took 659
+       ngspice runs a corner (666 s at tt and 612 s at ss), because one flop
+       copy a deck came out cheaper than several (README, characterising the
+       retention flop). The unit tests took 226 s, and signoff's arcs 307 s,
+       spec 327 s, logic 121 s and faults 76 s. Open, the eight AON_L kit
+       cell types, which come with the block and its lowered-supply Liberty.
    * - 11
      - An area limit of 78.9 um2 leaves 14.4 um of width for the flop once the
        island zone has taken 6.2 um, against 13.92 um for the kit's hand-packed

@@ -41,12 +41,12 @@ signoff/pending with its reason, and the list must be empty before a release.
 
 | cell | function | supplies | area | state |
 |---|---|---|---|---|
-| LUSHRCC_X1 | Y = A, from VDDL to VDD | VDD rail, VDDL Metal2 pin, VSS | 18.144 um2 | drawn checks pass, shifter_rcc rows met |
-| LUISOLO_X1 | Y = A & ISO_N, clamps low | VDD rail, VSS | 9.072 um2 | drawn checks pass |
-| LUHDR_X4 | VDD = TVDD while SLEEP is low | TVDD Metal2 pin, VDD rail (switched), VSS | 59.875 um2 | drawn checks pass, header_x4 bench meets its rows |
-| LURDFF_X1 | D flop with SAVE and RESTORE | VDD rail, TVDD Metal2 pin, VSS | 94.349 um2 | drawn checks pass, retention_x1 bench met (doc/benches/retention_x1.rst) |
+| LUSHRCC_X1 | Y = A, from VDDL to VDD | VDD rail, VDDL Metal2 pin, VSS | 18.144 um2 | drawn checks, models and the shifter_rcc rows pass; datasheet doc/cells/LUSHRCC_X1.rst |
+| LUISOLO_X1 | Y = A & ISO_N, clamps low | VDD rail, VSS | 9.072 um2 | drawn checks, models and the clamp_iso rows pass; datasheet doc/cells/LUISOLO_X1.rst |
+| LUHDR_X4 | VDD = TVDD while SLEEP is low | TVDD Metal2 pin, VDD rail (switched), VSS | 59.875 um2 | drawn checks and the header_x4 rows pass; datasheet doc/cells/LUHDR_X4.rst |
+| LURDFF_X1 | D flop with SAVE and RESTORE | VDD rail, TVDD Metal2 pin, VSS | 94.349 um2 | drawn checks, models and the retention_x1 rows pass; datasheet doc/cells/LURDFF_X1.rst |
 
-The areas are those of `signoff run signoff/lumora.toml` on the current sources.
+The areas and states are those of `signoff run signoff/lumora.toml` on the current sources.
 
 ## Characterising the retention flop
 
