@@ -132,7 +132,7 @@ views/bench/values.csv, whose first line names the sign-off run that made them.
      - 3 x 3 constraint tables with several flop copies in one deck, at most
        eight kit cell types in AON_L, and stage budgets set from a measured CI
        run with 10 min to spare.
-     - The CI run at commit 0a5be35 on 2 cores took 2,025 s in all, 15 min
+     - The CI run at commit 0a5be35 on 2 cores took 2,025 s in all, 16 min
        inside the 50 min that leave 10 min to spare. LURDFF_X1 took 659
        ngspice runs a corner (666 s at tt and 612 s at ss), because one flop
        copy a deck came out cheaper than several (README, characterising the
