@@ -1,10 +1,11 @@
-"""LURDFF_X1's least pulse widths in the committed Liberty against a second simulation of our own decks."""
+"""LURDFF_X1's least pulse widths and energies in the committed Liberty against decks of our own."""
 
 from pathlib import Path
 
+import numpy
 import pytest
 
-from lumora import flopchar, liberty, spice
+from lumora import energyreport, flopchar, liberty, spice
 
 ROOT = Path(__file__).parent.parent
 NETLIST = ROOT / "build" / "extracted" / "LURDFF_X1.spice"
@@ -99,3 +100,88 @@ def test_pulse_width_works_and_is_disturbed_short_of_it(tmp_path, corner_name, k
 
     assert not pushed_out(found["at"]), f"{found['at']} against {reference}"
     assert pushed_out(found["short"]), f"{found['short']} against {reference}"
+
+
+# Energy of a toggling flop against the Liberty's energies
+
+PERIOD_S = 20e-9
+SLEW_INDEX = 1
+ENERGY_LOAD_F = 5e-15
+CLOCK_S = [10e-9 + index * 0.5 * PERIOD_S for index in range(12)]
+
+# Measured half periods, each from just before its clock edge, and what the Liberty says they hold: Q rises, the
+# clock falls and D falls, Q falls, the clock falls and D rises
+WINDOWS = [(4, "Q rise"), (5, "D fall"), (6, "Q fall"), (7, "D rise")]
+
+# The quiet windows also carry about 0.5 fJ of the slow settling after D's edge
+TOLERANCE = 0.05
+SLACK_J = 0.6e-15
+
+
+def ramp_s():
+    return flopchar.ramp_ns(flopchar.SLEWS_NS[SLEW_INDEX]) * 1e-9
+
+
+def toggling_deck(corner):
+    """SAVE high, as the Liberty's energies are taken. CLK runs from 10 ns with a 20 ns period; D turns over 5 ns
+    after each falling clock edge, so Q rises and falls on alternate rising edges."""
+    vdd, ramp = corner.vdd, ramp_s()
+    data = [CLOCK_S[1] + 5e-9 + index * PERIOD_S for index in range(5)]
+
+    def wave(start, halves):
+        points, level = [(0.0, start)], start
+        for at in halves:
+            points += [(at - 0.5 * ramp, level), (at + 0.5 * ramp, 1 - level)]
+            level = 1 - level
+        return "pwl(" + " ".join(f"{time:.12e} {share * vdd:.6g}" for time, share in points) + ")"
+
+    ports = spice.subcircuit_ports(NETLIST, flopchar.CELL)
+    nodes = {port: port.lower() for port in ports}
+    nodes["VSS"] = "0"
+    lines = [f"* LURDFF_X1 toggling at {corner.name}", *spice.model_lines(corner), f".include {NETLIST}",
+             "x1 " + " ".join(nodes[port] for port in ports) + f" {flopchar.CELL}",
+             f"vvdd vdd 0 {vdd:g}", f"vtvdd tvdd 0 {vdd:g}", f"vsave save 0 {vdd:g}", "vrestore restore 0 0",
+             f"vreset_b reset_b 0 {wave(0, [2e-9])}", f"vclk clk 0 {wave(0, CLOCK_S)}", f"vd d 0 {wave(1, data)}",
+             f"cq q 0 {ENERGY_LOAD_F:g}", f"cq_n q_n 0 {ENERGY_LOAD_F:g}",
+             ".option klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17", ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames", f"tran 1p {CLOCK_S[-1] + 0.5 * PERIOD_S:.6e} 0 20p",
+             "wrdata out.txt v(q) i(vvdd) i(vtvdd)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def liberty_windows(library, supply):
+    """Energy of each measured half period from the Liberty's tables (J): a clock-to-Q event with the C V^2 of
+    the output that rises, or a quiet falling clock edge with an edge of D."""
+    slew, load = flopchar.SLEWS_NS[SLEW_INDEX], ENERGY_LOAD_F * 1e12
+    rise, fall = energyreport.energies(library, flopchar.CELL, "Q", "CLK", slew, load)[supply]
+    pins = {}
+    for pin in ("CLK", "D"):
+        groups = [group for group in liberty.pin_group(library, flopchar.CELL, pin).get_groups("internal_power")
+                  if liberty.plain(group.get("related_pg_pin")) == supply]
+        assert len(groups) == 1, f"{pin}: {len(groups)} internal_power groups on {supply}"
+        # pin tables hold pJ, the energy report's reader gives fJ
+        pins[pin] = {edge: 1e3 * liberty.array(liberty.only(groups[0].get_groups(f"{edge}_power"), edge),
+                                               "values", pin)[0][SLEW_INDEX] for edge in ("rise", "fall")}
+    volts = float(dict((str(name), value) for name, value in library.get_attributes("voltage_map"))[supply])
+    output = ENERGY_LOAD_F * volts ** 2 * 1e15 if supply == "VDD" else 0.0
+    found = {"Q rise": rise + output, "Q fall": fall + output,
+             "D fall": pins["CLK"]["fall"] + pins["D"]["fall"], "D rise": pins["CLK"]["fall"] + pins["D"]["rise"]}
+    return {name: value * 1e-15 for name, value in found.items()}
+
+
+@pytest.mark.parametrize("supply", ["VDD", "TVDD"])
+def test_toggling_energy_against_the_liberty(tmp_path, supply):
+    if not NETLIST.is_file():
+        pytest.fail(f"missing {NETLIST}: run make first")
+    corner = spice.corners()["tt"]
+    wave, = spice.run(spice.Run(tmp_path / "toggling", toggling_deck(corner), ["out.txt"]))
+    expected = liberty_windows(liberty.read(LIBERTY["tt"]), supply)
+    for index, name in WINDOWS:
+        begin, end = CLOCK_S[index] - 2 * ramp_s(), CLOCK_S[index + 1] - 2 * ramp_s()
+        risen = numpy.interp(CLOCK_S[index] + 5e-9, wave["time"], wave["v(q)"]) > 0.5 * corner.vdd
+        if name.startswith("Q"):
+            assert risen == (name == "Q rise"), f"Q does not {name[2:]} at clock edge {index}"
+        inside = (wave["time"] >= begin) & (wave["time"] <= end)
+        simulated = corner.vdd * -numpy.trapezoid(wave[f"i(v{supply.lower()})"][inside], wave["time"][inside])
+        assert abs(simulated - expected[name]) <= TOLERANCE * abs(expected[name]) + SLACK_J, \
+            f"{name} on {supply}: {simulated:.4g} J simulated, {expected[name]:.4g} J from the Liberty"
