@@ -77,15 +77,16 @@ the data, reset or pulse edge far from the clock:
 - no output glitches by more than 2 % of the swing beyond the reference,
 - each switching output's delay is pushed out by under 1 %.
 
-We take the least value that works, to 8.8 ps or finer. Sign-off does not simulate
-the least pulse widths, so tests/test_flop_pulses.py simulates each of them again at
-tt and ss in decks of its own: the flop must work 17.6 ps above the Liberty's width
-and be disturbed 30 % short of it. The same file clocks the flop at tt with Q
-toggling and compares the energy of each half period, from VDD and from TVDD, with
-the Liberty's clock-to-Q and pin energies. The flop must then be
+We take the least value that works, to 8.8 ps or finer. The flop must then be
 disturbed 30 % short of that value, which for a negative setup or hold means 30 %
 of its size further below zero. Entries where it is not are listed under `notes`
 in the JSON and printed by the characteriser.
+
+Sign-off does not simulate the least pulse widths, so tests/test_flop_pulses.py
+simulates each of them again at tt and ss in decks of its own: the flop must work
+17.6 ps above the Liberty's width and be disturbed 30 % short of it. The same file
+clocks the flop at tt with Q toggling and compares the energy of each half period,
+from VDD and from TVDD, with the Liberty's clock-to-Q and pin energies.
 
 ## Benches and datasheets
 
