@@ -92,6 +92,20 @@ def standalone(corner_name, cells, folder, netlists=ROOT / "build" / "extracted"
                    dict(corner.params))
 
 
+# Control lines that every bench deck starts with: one thread, and wrdata files with a names line and one scale
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+
+def instance(setting, name, cell, nets):
+    """The instance line of a cell of the setting's netlist, its nets in the subcircuit's port order; nets must
+    name every port and no other."""
+    ports = spice.subcircuit_ports(setting.netlist, cell)
+    if sorted(ports) != sorted(nets):
+        raise SpiceError(f"{cell} in {setting.netlist} has ports {' '.join(ports)}, the bench connects "
+                         f"{' '.join(sorted(nets))}")
+    return f"x{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
 def deck(setting, title, lines):
     """A deck on the setting's header and netlist; the title is the deck's first line."""
     return "\n".join([title, f".include {setting.header}", f".include {setting.netlist}", *lines, ".end"]) + "\n"

@@ -37,15 +37,10 @@ Opened = namedtuple("Opened", "output level ramp_output")
 
 
 def instances(setting):
-    """The cell on its own VDD source and the load inverter on Y with its own, by their netlists' port orders."""
-    lines = []
-    for name, nets in ((CELL, {"A": "a", "ISO_N": "iso_n", "Y": "y", "VDD": "vdd", "VSS": "0"}),
-                       (LOAD, {"A": "y", "Y": "load_out", "VDD": "vdd_load", "VSS": "0"})):
-        ports = spice.subcircuit_ports(setting.netlist, name)
-        if sorted(ports) != sorted(nets):
-            raise SpiceError(f"{name}: expected ports {' '.join(sorted(nets))}, found {' '.join(ports)}")
-        lines.append(f"x{name.lower()} " + " ".join(nets[port] for port in ports) + f" {name}")
-    return lines
+    """The cell on its own VDD source and the load inverter on Y with its own."""
+    cell = {"A": "a", "ISO_N": "iso_n", "Y": "y", "VDD": "vdd", "VSS": "0"}
+    load = {"A": "y", "Y": "load_out", "VDD": "vdd_load", "VSS": "0"}
+    return [bench.instance(setting, CELL.lower(), CELL, cell), bench.instance(setting, LOAD.lower(), LOAD, load)]
 
 
 def driven_deck(setting, levels):
@@ -56,7 +51,7 @@ def driven_deck(setting, levels):
              "viso_n iso_n 0 0",
              "va a 0 0",
              ".option klu reltol=1e-6 abstol=1e-15",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+             *bench.CONTROL]
     outputs = []
     for index, volts in enumerate(levels):
         # the first sample of a transient is the operating point
@@ -89,7 +84,7 @@ def open_deck(setting, rail):
              "viso_n iso_n 0 0",
              f"ropen a {to} {OPEN_OHMS:.6g}",
              ".option klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             *bench.CONTROL,
              f"tran {MAX_STEP_S / 10:.4e} {STOP_S:.6e} 0 {MAX_STEP_S:.4e}",
              "wrdata open.txt v(y) v(a) v(vdd)", "quit", ".endc"]
     return bench.deck(setting, f"* {CELL} clamped, A open to {rail.upper()}, at {setting.corner} {setting.temp:g} C",

@@ -31,17 +31,13 @@ OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17"
 # The wake-up transient keeps ngspice's default abstol and chgtol. With the femtoamp ones it ran ten times as
 # long at ss 125 C and moved the crossing by under a picosecond.
 WAKE_OPTIONS = ".option klu method=gear reltol=1e-4"
-CONTROL = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
 
 # Decks
 
 def instance(setting):
     """The cell's instance line, its nets named after its ports."""
-    ports = spice.subcircuit_ports(setting.netlist, CELL)
-    if sorted(port.upper() for port in ports) != sorted(PORTS):
-        raise SpiceError(f"{CELL} in {setting.netlist} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    return "xdut " + " ".join(PORTS[port.upper()] for port in ports) + f" {CELL}"
+    return bench.instance(setting, "dut", CELL, PORTS)
 
 
 def supplies(setting, sleep):
@@ -50,13 +46,13 @@ def supplies(setting, sleep):
 
 def drop_deck(setting):
     lines = [instance(setting), *supplies(setting, 0), f"iload vdd vss {RATING_A:.6g}", OPTIONS,
-             ".control", *CONTROL, "op", "wrdata drop.txt v(vdd) v(tvdd)", "quit", ".endc"]
+             *bench.CONTROL, "op", "wrdata drop.txt v(vdd) v(tvdd)", "quit", ".endc"]
     return bench.deck(setting, f"* {CELL} drop at {RATING_A * 1e6:g} uA, {setting.corner} {setting.temp:g} C", lines)
 
 
 def leak_deck(setting):
     lines = [instance(setting), *supplies(setting, f"{setting.vdd:.6g}"), "vvdd vdd 0 0", OPTIONS,
-             ".control", *CONTROL, "op", "wrdata leak.txt i(vtvdd) i(vvdd) i(vsleep)", "quit", ".endc"]
+             *bench.CONTROL, "op", "wrdata leak.txt i(vtvdd) i(vvdd) i(vsleep)", "quit", ".endc"]
     return bench.deck(setting, f"* {CELL} off leakage, {setting.corner} {setting.temp:g} C", lines)
 
 
@@ -67,7 +63,7 @@ def wake_deck(setting):
     tvdd = f"{setting.vdd:.6g}"
     sleep = f"pwl(0 {tvdd} {EDGE_AT_S:.6g} {tvdd} {EDGE_AT_S + EDGE_S:.6g} 0)"
     lines = [instance(setting), *supplies(setting, sleep), f"cload vdd vss {LOAD_F:.6g}", ".ic v(vdd)=0",
-             WAKE_OPTIONS, ".control", *CONTROL, f"tran {MAX_STEP_S:.6g} {WINDOW_S:.6g} 0 {MAX_STEP_S:.6g}",
+             WAKE_OPTIONS, *bench.CONTROL, f"tran {MAX_STEP_S:.6g} {WINDOW_S:.6g} 0 {MAX_STEP_S:.6g}",
              "wrdata wake.txt v(sleep) v(vdd)", "quit", ".endc"]
     return bench.deck(setting, f"* {CELL} wake-up into {LOAD_F * 1e12:g} pF, {setting.corner} {setting.temp:g} C",
                       lines)
@@ -157,7 +153,7 @@ def on_resistance(setting, currents, name="sweep"):
     if not numpy.allclose(numpy.diff(currents), step, rtol=1e-6, atol=0):
         raise SpiceError("the load sweep's currents must be evenly spaced")
     lines = [instance(setting), *supplies(setting, 0), f"iload vdd vss {currents[0]:.6g}", OPTIONS,
-             ".control", *CONTROL, f"dc iload {currents[0]:.6g} {currents[-1]:.6g} {step:.6g}",
+             *bench.CONTROL, f"dc iload {currents[0]:.6g} {currents[-1]:.6g} {step:.6g}",
              "wrdata sweep.txt v(vdd) v(tvdd)", "quit", ".endc"]
     text = bench.deck(setting, f"* {CELL} load sweep, {setting.corner} {setting.temp:g} C", lines)
     (wave,) = bench.run(setting, name, text, ["sweep.txt"])

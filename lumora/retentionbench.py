@@ -161,8 +161,7 @@ def deck(setting, timing, ports, title):
         name = pin.lower()
         lines += [f"vshare_{name} share_{name} 0 {pwl(timing.levels[pin], 1)}",
                   f"b{name} {name} 0 v = v(share_{name}) * v({supply})"]
-    lines += [f"cq q 0 {LOAD_F:g}", f"cq_n q_n 0 {LOAD_F:g}", OPTIONS, ".control", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+    lines += [f"cq q 0 {LOAD_F:g}", f"cq_n q_n 0 {LOAD_F:g}", OPTIONS, *bench.CONTROL, "option numdgt=12",
               f"tran {EDGE_S / 10:.4e} {timing.stop:.9e} 0 {MAX_STEP_S:.4e}",
               "wrdata retention.txt v(vdd) v(tvdd) v(d) v(clk) v(reset_b) v(save) v(restore) v(q) v(q_n) i(vtvdd)",
               "quit", ".endc"]

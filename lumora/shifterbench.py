@@ -122,18 +122,6 @@ def bisect(works_at, top, bottom=0.0, step=STEP_V):
 
 # Decks
 
-def _ports(setting, cell):
-    return spice.subcircuit_ports(setting.netlist, cell)
-
-
-def _instance(setting, name, cell, nets):
-    ports = _ports(setting, cell)
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise SpiceError(f"{cell} has ports {' '.join(missing)} that the bench does not connect")
-    return f"x{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
-
-
 def period_s():
     return 1.0 / FREQUENCY_HZ
 
@@ -150,7 +138,7 @@ def _pulse(vddl):
 
 
 def _transient(name, probes):
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+    return [*bench.CONTROL, "option numdgt=9",
             f"tran {PULSE_EDGE_S / 5:.4e} {stop_s():.6e} 0 {MAX_STEP_S:.4e}",
             f"wrdata {name} " + " ".join(probes), "quit", ".endc"]
 
@@ -159,10 +147,10 @@ def shifter_lines(setting, vddl, input_source):
     """The shifter between its driver and its load. The driver has a supply of its own (vdrive), and a 0 V
     source (vsense) carries A's current."""
     return [input_source,
-            _instance(setting, "driver", INVERTER, {"A": "in", "Y": "drive", "VDD": "rail_drive", "VSS": "0"}),
+            bench.instance(setting, "driver", INVERTER, {"A": "in", "Y": "drive", "VDD": "rail_drive", "VSS": "0"}),
             "vsense drive a 0",
-            _instance(setting, "dut", CELL, {"A": "a", "Y": "y", "VDD": "vdd", "VDDL": "vddl", "VSS": "0"}),
-            _instance(setting, "load", INVERTER, {"A": "y", "Y": "out", "VDD": "rail_load", "VSS": "0"}),
+            bench.instance(setting, "dut", CELL, {"A": "a", "Y": "y", "VDD": "vdd", "VDDL": "vddl", "VSS": "0"}),
+            bench.instance(setting, "load", INVERTER, {"A": "y", "Y": "out", "VDD": "rail_load", "VSS": "0"}),
             "vvdd vdd 0 {vdd}", f"vvddl vddl 0 {vddl:.6g}", f"vdrive rail_drive 0 {vddl:.6g}",
             "vload rail_load 0 {vdd}"]
 
@@ -183,7 +171,7 @@ def reference_deck(setting, vddl, capacitance):
     """The driver alone into a plain capacitor of A's rise and of A's fall capacitance (F)."""
     lines = [f"vin in 0 {_pulse(vddl)}"]
     for edge in ("rise", "fall"):
-        lines += [_instance(setting, f"driver_{edge}", INVERTER,
+        lines += [bench.instance(setting, f"driver_{edge}", INVERTER,
                             {"A": "in", "Y": f"a_{edge}", "VDD": f"rail_{edge}", "VSS": "0"}),
                   f"c{edge} a_{edge} 0 {capacitance[edge]:.6e}", f"v{edge} rail_{edge} 0 {vddl:.6g}"]
     lines += [OPTIONS, *_transient("reference.txt", REFERENCE_PROBES)]
@@ -354,11 +342,10 @@ def dynamic(setting, vddl, name="dynamic"):
 
 def static_deck(setting, vddl):
     lines = [*shifter_lines(setting, vddl, "vin in 0 0"),
-             _instance(setting, "driver_reference", INVERTER,
+             bench.instance(setting, "driver_reference", INVERTER,
                        {"A": "in", "Y": "a_reference", "VDD": "rail_reference", "VSS": "0"}),
              "creference a_reference 0 1f", f"vreference rail_reference 0 {vddl:.6g}",
-             ".option klu reltol=1e-6 abstol=1e-15", ".control", "set num_threads=1", "set wr_singlescale",
-             "set wr_vecnames"]
+             ".option klu reltol=1e-6 abstol=1e-15", *bench.CONTROL]
     probes = "v(a) v(y) i(vvdd) i(vvddl) i(vdrive) i(vreference)"
     for index, level in enumerate((0.0, vddl)):
         # the first sample of a transient is the operating point
@@ -387,13 +374,12 @@ def static_power(setting, vddl, name="static"):
 
 def missing_vddl_deck(setting):
     lines = ["vin in 0 0",
-             _instance(setting, "driver", INVERTER, {"A": "in", "Y": "a", "VDD": "rail_drive", "VSS": "0"}),
-             _instance(setting, "dut", CELL, {"A": "a", "Y": "y", "VDD": "vdd", "VDDL": "vddl", "VSS": "0"}),
-             _instance(setting, "load", INVERTER, {"A": "y", "Y": "out", "VDD": "vdd", "VSS": "0"}),
+             bench.instance(setting, "driver", INVERTER, {"A": "in", "Y": "a", "VDD": "rail_drive", "VSS": "0"}),
+             bench.instance(setting, "dut", CELL, {"A": "a", "Y": "y", "VDD": "vdd", "VDDL": "vddl", "VSS": "0"}),
+             bench.instance(setting, "load", INVERTER, {"A": "y", "Y": "out", "VDD": "vdd", "VSS": "0"}),
              f"vvdd vdd 0 pwl(0 0 {RAMP_S:.6e} {{vdd}})", "vvddl vddl 0 0", "vdrive rail_drive 0 0", OPTIONS,
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"tran 1n {RAMP_S + HOLD_S:.6e} 0 {MAX_STEP_S * 10:.4e}", "wrdata missing.txt v(vdd) v(y)", "quit",
-             ".endc"]
+             *bench.CONTROL, f"tran 1n {RAMP_S + HOLD_S:.6e} 0 {MAX_STEP_S * 10:.4e}",
+             "wrdata missing.txt v(vdd) v(y)", "quit", ".endc"]
     return bench.deck(setting, f"* {CELL} with VDDL at 0 V at {setting.corner}, {setting.temp:g} C", lines)
 
 

@@ -55,3 +55,20 @@ def test_report_refuses_no_value(value):
 def test_standalone_unknown_corner(tmp_path):
     with pytest.raises(SpiceError):
         bench.standalone("nokit_corner", [], tmp_path)
+
+
+def test_instance_in_port_order(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt CELL Y A VDD VSS\n.ends\n")
+    setting = bench.Setting("tt", "tt", 1.2, 25.0, tmp_path / "header.spice", netlist, tmp_path)
+    assert bench.instance(setting, "dut", "CELL", {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}) == "xdut y a vdd 0 CELL"
+
+
+@pytest.mark.parametrize("nets", [{"A": "a", "Y": "y", "VDD": "vdd"}, {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0",
+                                                                          "B": "b"}])
+def test_instance_with_other_ports_fails(tmp_path, nets):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt CELL Y A VDD VSS\n.ends\n")
+    setting = bench.Setting("tt", "tt", 1.2, 25.0, tmp_path / "header.spice", netlist, tmp_path)
+    with pytest.raises(SpiceError):
+        bench.instance(setting, "dut", "CELL", nets)

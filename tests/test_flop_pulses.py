@@ -22,11 +22,11 @@ REFERENCE_S = 4e-9
 PULSES = {"clock_high": ("CLK", "high", 1), "clock_low": ("CLK", "low", 1), "reset_low": ("RESET_B", "low", 0)}
 
 
-def pwl(start, halves, volts):
+def pwl(start, halves, volts, ramp=RAMP_S):
     """A waveform from `start` (0 or 1) that turns over at each half-swing time."""
     points, level = [(0.0, start)], start
     for at in halves:
-        points += [(at - 0.5 * RAMP_S, level), (at + 0.5 * RAMP_S, 1 - level)]
+        points += [(at - 0.5 * ramp, level), (at + 0.5 * ramp, 1 - level)]
         level = 1 - level
     return "pwl(" + " ".join(f"{time:.12e} {share * volts:.6g}" for time, share in points) + ")"
 
@@ -128,20 +128,14 @@ def toggling_deck(corner):
     vdd, ramp = corner.vdd, ramp_s()
     data = [CLOCK_S[1] + 5e-9 + index * PERIOD_S for index in range(5)]
 
-    def wave(start, halves):
-        points, level = [(0.0, start)], start
-        for at in halves:
-            points += [(at - 0.5 * ramp, level), (at + 0.5 * ramp, 1 - level)]
-            level = 1 - level
-        return "pwl(" + " ".join(f"{time:.12e} {share * vdd:.6g}" for time, share in points) + ")"
-
     ports = spice.subcircuit_ports(NETLIST, flopchar.CELL)
     nodes = {port: port.lower() for port in ports}
     nodes["VSS"] = "0"
     lines = [f"* LURDFF_X1 toggling at {corner.name}", *spice.model_lines(corner), f".include {NETLIST}",
              "x1 " + " ".join(nodes[port] for port in ports) + f" {flopchar.CELL}",
              f"vvdd vdd 0 {vdd:g}", f"vtvdd tvdd 0 {vdd:g}", f"vsave save 0 {vdd:g}", "vrestore restore 0 0",
-             f"vreset_b reset_b 0 {wave(0, [2e-9])}", f"vclk clk 0 {wave(0, CLOCK_S)}", f"vd d 0 {wave(1, data)}",
+             f"vreset_b reset_b 0 {pwl(0, [2e-9], vdd, ramp)}", f"vclk clk 0 {pwl(0, CLOCK_S, vdd, ramp)}",
+             f"vd d 0 {pwl(1, data, vdd, ramp)}",
              f"cq q 0 {ENERGY_LOAD_F:g}", f"cq_n q_n 0 {ENERGY_LOAD_F:g}",
              ".option klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames", f"tran 1p {CLOCK_S[-1] + 0.5 * PERIOD_S:.6e} 0 20p",
