@@ -12,9 +12,9 @@ GATES := LUSHRCC_X1 LUISOLO_X1 LUHDR_X4
 KIT := sg13g2_inv_1 sg13g2_and2_1
 CORNERS := tt ss
 
-.PHONY: all views extracted characterise liberty verilog energy datasheets test unit signoff lock clean update-views update-bench
+.PHONY: all views extracted characterise liberty verilog energy datasheets block block-netlist block-test block-sim test unit signoff lock clean update-views update-bench
 
-all: views liberty verilog energy datasheets
+all: views liberty verilog energy datasheets block
 
 $(VENV)/ready: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -50,8 +50,38 @@ BENCH_FIGURES := views/bench/values.csv
 datasheets: liberty
 	$(PYTHON) -m lumora.datasheet $(CELLS) --lib build/lib --gds build/gds --bench $(BENCH_FIGURES) --out build/doc/cells
 
-# Unit tests, rule-pair DRC included, then the whole sign-off on a fresh build
-test: all unit signoff
+# Wake-up block: netlist from the kit's typical Liberty and ours, then the header count on it
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+BLOCK := build/block
+
+block: liberty verilog
+	$(MAKE) --no-print-directory block-netlist
+
+block-netlist:
+	mkdir -p $(BLOCK)
+	KIT_LIB=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib LUMORA_LIB=build/lib/lumora_tt_1p20V_25C.lib OUT=$(BLOCK) \
+	  TMPDIR=/tmp yosys -q -c block/synth.tcl -l $(BLOCK)/synth.log
+
+# The testbench on the RTL with supply-aware models of our cells and on the netlist, and the netlist's checks.
+# block-netlist and block-sim take the library as built, so that a planted fault rebuilds only the block.
+BLOCK_MODELS := build/verilog/*.v $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+
+block-test: block
+	$(MAKE) --no-print-directory block-sim
+
+block-sim:
+	iverilog -g2012 -gspecify -DUSE_POWER_PINS -o $(BLOCK)/rtl.vvp block/tb/wakeup_tb.v block/rtl/wakeup.v $(BLOCK_MODELS) \
+	  2> $(BLOCK)/rtl_compile.log || { cat $(BLOCK)/rtl_compile.log; exit 1; }
+	vvp -n $(BLOCK)/rtl.vvp > $(BLOCK)/rtl_sim.log; status=$$?; cat $(BLOCK)/rtl_sim.log; \
+	  [ $$status -eq 0 ] && grep -qx PASS $(BLOCK)/rtl_sim.log
+	iverilog -g2012 -gspecify -o $(BLOCK)/netlist.vvp block/tb/wakeup_tb.v $(BLOCK)/wakeup.v $(BLOCK_MODELS) \
+	  2> $(BLOCK)/netlist_compile.log || { cat $(BLOCK)/netlist_compile.log; exit 1; }
+	vvp -n $(BLOCK)/netlist.vvp > $(BLOCK)/netlist_sim.log; status=$$?; cat $(BLOCK)/netlist_sim.log; \
+	  [ $$status -eq 0 ] && grep -qx PASS $(BLOCK)/netlist_sim.log
+
+# Unit tests, rule-pair DRC included, the block's testbench, then the whole sign-off on a fresh build
+test: all unit block-test signoff
 
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -63,7 +93,7 @@ lock:
 	signoff lock
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/reports build/doc build/bench build/signoff
+	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/reports build/doc build/bench build/signoff build/block
 
 # Refresh the committed views and the energy report from a build; sign-off compares the views
 update-views: all
