@@ -240,7 +240,7 @@ endmodule
 // Switched domain on VVDD from its headers: the event counter on kit flops, which RESET_B clears after every
 // wake-up, and the retained total in LURDFF_X1
 module sw #(
-    parameter HEADERS = 6
+    parameter HEADERS = 8
 ) (
 `ifdef USE_POWER_PINS
     inout TVDD,
