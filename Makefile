@@ -62,6 +62,8 @@ block-netlist:
 	mkdir -p $(BLOCK)
 	KIT_LIB=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib LUMORA_LIB=build/lib/lumora_tt_1p20V_25C.lib OUT=$(BLOCK) \
 	  TMPDIR=/tmp yosys -q -c block/synth.tcl -l $(BLOCK)/synth.log
+	KIT_LIB=$(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib LUMORA_LIB=build/lib/lumora_ss_1p08V_125C.lib \
+	  NETLIST=$(BLOCK)/wakeup.v sta -no_init -exit block/sta/synth_ss.tcl > $(BLOCK)/synth_ss_timing.txt
 
 # The testbench on the RTL with supply-aware models of our cells and on the netlist, and the netlist's checks.
 # block-netlist and block-sim take the library as built, so that a planted fault rebuilds only the block.
@@ -79,6 +81,7 @@ block-sim:
 	  2> $(BLOCK)/netlist_compile.log || { cat $(BLOCK)/netlist_compile.log; exit 1; }
 	vvp -n $(BLOCK)/netlist.vvp > $(BLOCK)/netlist_sim.log; status=$$?; cat $(BLOCK)/netlist_sim.log; \
 	  [ $$status -eq 0 ] && grep -qx PASS $(BLOCK)/netlist_sim.log
+	$(PYTHON) -m lumora.blocknet $(BLOCK)/wakeup.json
 
 # Unit tests, rule-pair DRC included, the block's testbench, then the whole sign-off on a fresh build
 test: all unit block-test signoff

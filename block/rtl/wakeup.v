@@ -197,13 +197,24 @@ module aon_h (
     `define LUMORA_CLAMP_SUPPLY
 `endif
 
-    LUSHRCC_X1 shift_reset (`LUMORA_SHIFTER_SUPPLY .A(rst_n_vddl), .Y(rst_n));
-    LUSHRCC_X1 shift_sleep (`LUMORA_SHIFTER_SUPPLY .A(sleep_vddl), .Y(sleep));
-    LUSHRCC_X1 shift_save (`LUMORA_SHIFTER_SUPPLY .A(save_vddl), .Y(save));
-    LUSHRCC_X1 shift_restore (`LUMORA_SHIFTER_SUPPLY .A(restore_vddl), .Y(restore));
-    LUSHRCC_X1 shift_iso_n (`LUMORA_SHIFTER_SUPPLY .A(iso_n_vddl), .Y(iso_n));
-    LUSHRCC_X1 shift_reset_b (`LUMORA_SHIFTER_SUPPLY .A(reset_b_vddl), .Y(reset_b));
+    wire rst_n_shifted, sleep_shifted, save_shifted, restore_shifted, iso_n_shifted, reset_b_shifted;
+
+    LUSHRCC_X1 shift_reset (`LUMORA_SHIFTER_SUPPLY .A(rst_n_vddl), .Y(rst_n_shifted));
+    LUSHRCC_X1 shift_sleep (`LUMORA_SHIFTER_SUPPLY .A(sleep_vddl), .Y(sleep_shifted));
+    LUSHRCC_X1 shift_save (`LUMORA_SHIFTER_SUPPLY .A(save_vddl), .Y(save_shifted));
+    LUSHRCC_X1 shift_restore (`LUMORA_SHIFTER_SUPPLY .A(restore_vddl), .Y(restore_shifted));
+    LUSHRCC_X1 shift_iso_n (`LUMORA_SHIFTER_SUPPLY .A(iso_n_vddl), .Y(iso_n_shifted));
+    LUSHRCC_X1 shift_reset_b (`LUMORA_SHIFTER_SUPPLY .A(reset_b_vddl), .Y(reset_b_shifted));
     LUSHRCC_X1 shift_enable (`LUMORA_SHIFTER_SUPPLY .A(enable_vddl), .Y(clock_enable));
+
+    // The shifter's output stage alone gives 2.6 to 8 ns slews into these loads at ss. The crossings are
+    // don't-touch in the flow, so their buffers are placed here, on TVDD, by name.
+    sg13g2_buf_2 drive_reset (.A(rst_n_shifted), .X(rst_n));
+    sg13g2_buf_4 drive_sleep (.A(sleep_shifted), .X(sleep));
+    sg13g2_buf_2 drive_save (.A(save_shifted), .X(save));
+    sg13g2_buf_2 drive_restore (.A(restore_shifted), .X(restore));
+    sg13g2_buf_2 drive_iso_n (.A(iso_n_shifted), .X(iso_n));
+    sg13g2_buf_4 drive_reset_b (.A(reset_b_shifted), .X(reset_b));
 
     // Two-flop synchroniser of the enable into the port clock's domain. SW sees its output as run, and the
     // gate opens one port cycle after run rises and closes one cycle after it falls, so SW's last clock edge

@@ -109,61 +109,66 @@ module wakeup_tb;
     reg saved_once = 1'b0;
     reg first_edge = 1'b0;
 
+    reg [5:0] previous = 6'b000000;
+    reg in_step = 1'b1;
+
     always @(negedge clk32) begin
         tick = tick + 1;
         seen = {dut.sleep_vddl, dut.save_vddl, dut.iso_n_vddl, dut.reset_b_vddl, dut.restore_vddl, dut.enable_vddl};
-        if (seen === expect_vector[at] && (expect_ticks[at] == 0 || ticks_in < expect_ticks[at]))
-            ticks_in = ticks_in + 1;
-        else if (at + 1 < step_count && seen === expect_vector[at + 1]
-                 && (expect_ticks[at] == 0 ? ticks_in > 0 : ticks_in == expect_ticks[at])) begin
-            at = at + 1;
-            ticks_in = 1;
-            window_step(seen);
-        end else begin
-            $display("step %0d of %0d: controller gives %b after %0d ticks, expected %b for %0d ticks or then %b",
-                     at, step_count, seen, ticks_in, expect_vector[at], expect_ticks[at],
-                     at + 1 < step_count ? expect_vector[at + 1] : 6'bx);
-            fail("controller steps out of the sequence table");
-            finish;
+
+        // Once the controller leaves the table, the other checks go on to the last tick
+        if (in_step) begin
+            if (seen === expect_vector[at] && (expect_ticks[at] == 0 || ticks_in < expect_ticks[at]))
+                ticks_in = ticks_in + 1;
+            else if (at + 1 < step_count && seen === expect_vector[at + 1]
+                     && (expect_ticks[at] == 0 ? ticks_in > 0 : ticks_in == expect_ticks[at])) begin
+                at = at + 1;
+                ticks_in = 1;
+            end else begin
+                $display("step %0d of %0d: controller gives %b after %0d ticks, expected %b for %0d ticks or then %b",
+                         at, step_count, seen, ticks_in, expect_vector[at], expect_ticks[at],
+                         at + 1 < step_count ? expect_vector[at + 1] : 6'bx);
+                fail("controller steps out of the sequence table");
+                in_step = 1'b0;
+            end
         end
+
+        // Clamps just opened: the total must be the one saved before the sleep, or 0 after reset
+        if (seen[3] && !previous[3]) begin
+            if (total !== (saved_once ? kept_total : 8'd0))
+                fail("total after the wake-up differs from the total before the sleep");
+            else if (saved_once)
+                windows_checked = windows_checked + 1;
+            $display("tick %0d: clamps open with total %0d", tick, total);
+            window_total = total;
+            events = 0;
+            first_edge = 1'b1;
+        end
+
+        // SAVE just rose, clock stopped, clamps still open
+        if (seen[4] && !previous[4]) begin
+            if (total !== window_total + events[7:0])
+                fail("total before the sleep is not the window's first total plus its events");
+            if (dut.sw.count !== events[7:0])
+                fail("event counter differs from the events counted");
+            $display("tick %0d: window from total %0d with %0d events saves total %0d", tick, window_total,
+                     events, total);
+            kept_total = total;
+            saved_once = 1'b1;
+        end
+        previous = seen;
 
         if (started && ^{total, state} === 1'bx)
             fail("x on an output");
 
-        if (at == step_count - 1 && ticks_in == expect_ticks[at])
+        if (in_step && at == step_count - 1 && ticks_in == expect_ticks[at])
             finish;
         else if (tick > LAST_TICK) begin
-            fail("sequence did not finish");
+            if (in_step)
+                fail("sequence did not finish");
             finish;
         end
     end
-
-    task window_step(input [5:0] vector);
-        begin
-            // Clamps just opened, clock not yet started
-            if (vector == 6'b001100 && expect_vector[at - 1] != 6'b001101) begin
-                if (total !== (saved_once ? kept_total : 8'd0))
-                    fail("total after the wake-up differs from the total before the sleep");
-                else if (saved_once)
-                    windows_checked = windows_checked + 1;
-                $display("tick %0d: clamps open with total %0d", tick, total);
-                window_total = total;
-                events = 0;
-                first_edge = 1'b1;
-            end
-            // SAVE high, clock stopped, clamps still open
-            if (vector == 6'b011100) begin
-                if (total !== window_total + events[7:0])
-                    fail("total before the sleep is not the window's first total plus its events");
-                if (dut.sw.count !== events[7:0])
-                    fail("event counter differs from the events counted");
-                $display("tick %0d: window from total %0d with %0d events saves total %0d", tick, window_total,
-                         events, total);
-                kept_total = total;
-                saved_once = 1'b1;
-            end
-        end
-    endtask
 
     // Reset from 1 ns, released between two ticks
     initial begin
@@ -220,13 +225,17 @@ module wakeup_tb;
     always @(posedge dut.reset_b)
         reset_rise = $realtime;
 
-    always @(posedge dut.restore) begin
+    // Judged 1 ns after RESTORE rises, so that a RESET_B rise in the same time step is seen
+    always @(posedge dut.restore) begin : restore_rise
+        realtime rise;
+        rise = $realtime;
+        #1.0;
         if (reset_rise < 0.0)
             fail("RESTORE rose before RESET_B was ever released");
         else begin
-            if ($realtime - reset_rise < least_reset_to_restore)
-                least_reset_to_restore = $realtime - reset_rise;
-            if ($realtime - reset_rise < TICK_NS - 1.0)
+            if (rise - reset_rise < least_reset_to_restore)
+                least_reset_to_restore = rise - reset_rise;
+            if (rise - reset_rise < TICK_NS - 1.0)
                 fail("RESET_B high for less than one 32 kHz tick before RESTORE rose");
         end
     end
