@@ -65,7 +65,7 @@ block-netlist:
 	KIT_LIB=$(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib LUMORA_LIB=build/lib/lumora_ss_1p08V_125C.lib \
 	  NETLIST=$(BLOCK)/wakeup.v sta -no_init -exit block/sta/synth_ss.tcl > $(BLOCK)/synth_ss_timing.txt
 
-# The testbench on the RTL with supply-aware models of our cells and on the netlist, and the netlist's checks.
+# The netlist's checks, then the testbench on the RTL with supply-aware models of our cells and on the netlist.
 # block-netlist and block-sim take the library as built, so that a planted fault rebuilds only the block.
 BLOCK_MODELS := build/verilog/*.v $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 
@@ -73,6 +73,7 @@ block-test: block
 	$(MAKE) --no-print-directory block-sim
 
 block-sim:
+	$(PYTHON) -m lumora.blocknet $(BLOCK)/wakeup.json
 	iverilog -g2012 -gspecify -DUSE_POWER_PINS -o $(BLOCK)/rtl.vvp block/tb/wakeup_tb.v block/rtl/wakeup.v $(BLOCK_MODELS) \
 	  2> $(BLOCK)/rtl_compile.log || { cat $(BLOCK)/rtl_compile.log; exit 1; }
 	vvp -n $(BLOCK)/rtl.vvp > $(BLOCK)/rtl_sim.log; status=$$?; cat $(BLOCK)/rtl_sim.log; \
@@ -81,7 +82,6 @@ block-sim:
 	  2> $(BLOCK)/netlist_compile.log || { cat $(BLOCK)/netlist_compile.log; exit 1; }
 	vvp -n $(BLOCK)/netlist.vvp > $(BLOCK)/netlist_sim.log; status=$$?; cat $(BLOCK)/netlist_sim.log; \
 	  [ $$status -eq 0 ] && grep -qx PASS $(BLOCK)/netlist_sim.log
-	$(PYTHON) -m lumora.blocknet $(BLOCK)/wakeup.json
 
 # Unit tests, rule-pair DRC included, the block's testbench, then the whole sign-off on a fresh build
 test: all unit block-test signoff
