@@ -243,8 +243,7 @@ def balloon_leak_na(currents):
 
 def race_schedule(value, delay):
     """Both values saved with the supplies up from the start, the complement clocked in, RESET_B pulsed low, and
-    RESTORE rising `delay` after RESET_B rises. A saved 0 is also what the reset gives, so only 1 can lose the
-    race."""
+    RESTORE rising `delay` after RESET_B rises."""
     levels = {"VDD": [(0.0, 1)], "TVDD": [(0.0, 1)], "D": [(0.0, 1 - value)], "CLK": [(0.0, 0)],
               "RESET_B": [(0.0, 1)], "SAVE": [(0.0, 0)], "RESTORE": [(0.0, 0)]}
     t = 2 * STEP_S
@@ -282,18 +281,30 @@ def bisect(passes, low, high, resolution=SEARCH_RESOLUTION_S, steps=SEARCH_STEPS
     return high
 
 
+def race_restores(setting, ports, value, delay, name):
+    """Whether Q and Q_N hold the saved value after the race at this delay, from one ngspice run."""
+    timing = race_schedule(value, delay)
+    text = deck(setting, timing, ports, f"reset race of {value} at {delay * 1e9:.4f} ns")
+    (wave,) = bench.run(setting, name, text, ["retention.txt"])
+    return wrong_outputs(wave, value, timing.read, setting.vdd) == 0
+
+
 def reset_to_restore(setting, ports):
-    """Least RESET_B-rise to RESTORE-rise time (s) at which a saved 1 is restored."""
-    trials = []
+    """Least RESET_B-rise to RESTORE-rise time (s) at which a saved 0 and a saved 1 are both restored."""
+    runs = []
 
+    def restores(value, delay):
+        runs.append((value, delay))
+        return race_restores(setting, ports, value, delay, f"race.{len(runs)}.v{value}")
+
+    # The 1 is run first and the 0 only where the 1 came back. A delay that loses the 1 then costs one run, and
+    # the low end still fails on a value that the reset cannot give.
     def passes(delay):
-        trials.append(delay)
-        timing = race_schedule(1, delay)
-        text = deck(setting, timing, ports, f"reset race {delay * 1e9:.4f} ns")
-        (wave,) = bench.run(setting, f"race.{len(trials)}", text, ["retention.txt"])
-        return wrong_outputs(wave, 1, timing.read, setting.vdd) == 0
+        return restores(1, delay) and restores(0, delay)
 
-    return bisect(passes, -PULSE_S - STEP_S, STEP_S)
+    found = bisect(passes, -PULSE_S - STEP_S, STEP_S)
+    print(f"{NAME}: reset_to_restore search took {len(runs)} ngspice runs", file=sys.stderr)
+    return found
 
 
 def complement_before_restore(wave, value, at, swing):

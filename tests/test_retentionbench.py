@@ -177,6 +177,104 @@ def test_bisection_stops_at_its_step_limit():
         retentionbench.bisect(lambda value: value >= 3.3, 0.0, 10.0, resolution=0.01, steps=5)
 
 
+# Search over both saved values
+
+RESOLUTION = retentionbench.SEARCH_RESOLUTION_S
+LOW, HIGH = -retentionbench.PULSE_S - retentionbench.STEP_S, retentionbench.STEP_S
+
+
+class StandIn:
+    """Race runs that restore each value from its own least delay, except inside its lost windows."""
+
+    def __init__(self, limits, lost=None):
+        self.limits = limits
+        self.lost = lost or {}
+        self.runs = []
+
+    def __call__(self, setting, ports, value, delay, name):
+        restored = delay >= self.limits[value] and not any(
+            begin <= delay <= end for begin, end in self.lost.get(value, ()))
+        self.runs.append((value, delay, restored, name))
+        return restored
+
+
+def search(monkeypatch, stand_in):
+    monkeypatch.setattr(retentionbench, "race_restores", stand_in)
+    return retentionbench.reset_to_restore(None, None)
+
+
+def test_search_with_both_values_restored_alike(monkeypatch):
+    found = search(monkeypatch, StandIn({0: -20.3e-9, 1: -20.3e-9}))
+    assert -20.3e-9 <= found <= -20.3e-9 + RESOLUTION
+
+
+@pytest.mark.parametrize("one, zero", [(-20.3e-9, -15.0e-9), (-15.0e-9, -20.3e-9)], ids=["zero_lost", "one_lost"])
+def test_search_takes_the_later_value(monkeypatch, one, zero):
+    stand_in = StandIn({0: zero, 1: one})
+    found = search(monkeypatch, stand_in)
+    assert max(one, zero) <= found <= max(one, zero) + RESOLUTION
+
+    # the search saw the later value lost between the two limits
+    later = 0 if zero > one else 1
+    assert any(value == later and not restored and min(one, zero) <= delay < max(one, zero)
+               for value, delay, restored, _ in stand_in.runs)
+
+
+@pytest.mark.parametrize("later", [0, 1])
+@pytest.mark.parametrize("past", [1e-12, RESOLUTION / 2, 2 * RESOLUTION])
+def test_search_just_past_each_limit(monkeypatch, later, past):
+    limits = {later: -20.3e-9 + past, 1 - later: -20.3e-9}
+    found = search(monkeypatch, StandIn(limits))
+    assert limits[later] <= found <= limits[later] + RESOLUTION
+
+
+def test_search_fails_or_moves_when_only_the_zero_is_lost_at_the_found_time(monkeypatch):
+    kept = search(monkeypatch, StandIn({0: LOW, 1: -20.3e-9}))
+    stand_in = StandIn({0: LOW, 1: -20.3e-9}, lost={0: [(kept, kept)]})
+    try:
+        found = search(monkeypatch, stand_in)
+    except SpiceError:
+        return
+    assert found != kept
+    assert {(1, found, True), (0, found, True)} <= {run[:3] for run in stand_in.runs}
+
+
+def test_search_moves_past_a_window_that_loses_the_zero(monkeypatch):
+    kept = search(monkeypatch, StandIn({0: LOW, 1: -20.3e-9}))
+    lost = (kept - RESOLUTION, kept + 3 * RESOLUTION)
+    found = search(monkeypatch, StandIn({0: LOW, 1: -20.3e-9}, lost={0: [lost]}))
+    assert lost[1] < found <= lost[1] + RESOLUTION
+
+
+def test_search_runs_the_zero_only_where_the_one_came_back(monkeypatch):
+    stand_in = StandIn({0: LOW, 1: -20.3e-9})
+    search(monkeypatch, stand_in)
+    ones = {delay: restored for value, delay, restored, _ in stand_in.runs if value == 1}
+    zeros = [delay for value, delay, _, _ in stand_in.runs if value == 0]
+    assert zeros and all(ones[delay] for delay in zeros)
+
+    # both bracket ends and 11 halvings of 40 ns down to 20 ps
+    assert len(ones) == 13 and len(zeros) == sum(ones.values())
+    assert len({name for *_, name in stand_in.runs}) == len(stand_in.runs)
+
+
+def test_search_at_the_bracket_ends(monkeypatch):
+    assert search(monkeypatch, StandIn({0: HIGH, 1: -20.3e-9})) == HIGH
+    found = search(monkeypatch, StandIn({0: LOW, 1: LOW + 1e-12}))
+    assert LOW < found <= LOW + RESOLUTION
+
+
+@pytest.mark.parametrize("limits, lost", [
+    ({0: LOW, 1: LOW}, {}),
+    ({0: HIGH + 1e-12, 1: -20.3e-9}, {}),
+    ({0: -20.3e-9, 1: HIGH + 1e-12}, {}),
+    ({0: LOW, 1: -20.3e-9}, {0: [(HIGH, HIGH)]}),
+], ids=["both_kept_at_low_end", "zero_lost_past_high_end", "one_lost_past_high_end", "zero_lost_at_high_end"])
+def test_search_bracket_must_hold_for_both_values(monkeypatch, limits, lost):
+    with pytest.raises(SpiceError):
+        search(monkeypatch, StandIn(limits, lost))
+
+
 # Stimulus
 
 @pytest.mark.parametrize("case", CASES, ids=lambda case: case.name)

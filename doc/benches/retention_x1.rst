@@ -101,8 +101,9 @@ Figures
        figure is the largest of the four runs, so the larger of the two
        retained values.
    * - ``reset_to_restore_ns``
-     - The least time from RESET_B rising to RESTORE rising at which a saved 1
-       is still restored, in ns. It has no specification row.
+     - The least time from RESET_B rising to RESTORE rising at which a saved 0
+       and a saved 1 both come back on Q and Q_N, in ns. Its row
+       ``reset_to_restore`` is a stretch row.
 
 Each run fails, with no figure, when ngspice reports an error, a waveform is
 missing, garbled, too short or not finite, VDD is not down or TVDD not up through
@@ -114,16 +115,28 @@ Reset and restore
 The controller releases RESET_B a whole 32 kHz step before RESTORE rises,
 because RESET_B and RESTORE race through their shifters and buffers when they come
 from one controller edge. The bench bisects the time from RESET_B rising to
-RESTORE rising. Both supplies are up from the start, the complement of 1 and
-then 1 are saved as above, the complement is clocked in, and RESET_B is held low
-for 60 ns. RESTORE keeps its 20 ns pulse and the bench's 100 ps edges. The
-bisection starts from -30 ns (RESTORE is over before RESET_B rises, so the reset
-wins) and +10 ns, and ends at 20 ps or after 12 steps. A saved 0 is also what the
-reset gives, so only 1 can lose this race.
+RESTORE rising. In each run both supplies are up from the start, the complement
+of v and then v are saved as above, the complement is clocked in, and RESET_B is
+held low for 60 ns. RESTORE keeps its 20 ns pulse and the bench's 100 ps edges.
+A delay passes when a saved 1 and a saved 0 both come back, with Q and Q_N within
+10 % of their rails as for ``lost_values``. The 1 is run first and the 0 only at
+a delay where the 1 came back, so a failing delay costs one ngspice run and a
+passing delay two. The search returns a delay at which it has run both values.
+
+The bisection starts from -30 ns and +10 ns and ends at 20 ps or after 12 steps.
+The low end must fail. There RESTORE is over before RESET_B rises, so the reset
+wins and the 1 is lost. The high end must pass with both values. The search
+takes 13 runs of the 1 and one run of the 0 for every delay that passes, which
+was 4 runs of the 0 at tt and 7 at ss (17 and 20 runs in all).
+
+Note that a 0 that comes back does not show that RESTORE wrote it, because the
+reset leaves 0 on Q too. The runs of the 0 show that neither RESTORE nor the
+release of RESET_B disturbs a 0 at the delay found. Every run of the 0 came back,
+so the 1 sets the figure at both corners.
 
 The figure is -20.3 ns at tt and -20.5 ns at ss. RESTORE's stack overpowers the
-reset, which reaches the slave only through the keeper while CLK is low, so the
-value survives when RESET_B is still low as RESTORE rises. The value is lost only
+reset, which reaches the slave only through the keeper while CLK is low, so a
+saved 1 survives when RESET_B is still low as RESTORE rises. The 1 is lost only
 when RESTORE falls (at half swing) more than 0.31 ns at tt or 0.53 ns at ss before
 RESET_B rises. The figure therefore depends on the RESTORE pulse width, and the
 datasheet should give it with the 20 ns pulse. The controller's whole step
@@ -213,9 +226,10 @@ at 125 C with the same result.
 
 Both rows are met. ``retention_kept`` allows no lost value, and
 ``retention_leak`` allows 20 nA at 125 C, where the worst case is tt at 1.37 nA.
-One run of the bench at one corner takes about 80 s with one ngspice process, of
-which the bisection takes about 55 s. signoff starts the four runs together, and
-the whole ``signoff sim`` took 84 s.
+Run alone with ``--corner`` and one ngspice process, the bench gives the same
+figures at tt and ss. It takes about 70 s at one corner, of which the search
+takes 45 s at tt and 52 s at ss. signoff starts the four runs together, and the
+whole ``signoff sim`` took 84 s at that commit, when the search ran only the 1.
 
 ``signoff run signoff/lumora.toml --only faults`` at the same commit passed all
 three faults. Under save_restore_swapped the bench gave 8 lost values at tt and
