@@ -1,0 +1,11 @@
+// Written for tests/test_wakeup_tb.py: a gated clock pulse that falls 1.1 ns late, so the low phase after it
+// lasts 8.9 ns, just under the 9 ns bound
+`timescale 1ns / 1ps
+module disturb;
+    initial begin
+        wait (wakeup_tb.tick == 20);
+        @(posedge wakeup_tb.dut.gated_clock);
+        #9.9 force wakeup_tb.dut.gated_clock = 1'b1;
+        #1.2 release wakeup_tb.dut.gated_clock;
+    end
+endmodule
