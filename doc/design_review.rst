@@ -5,7 +5,7 @@ This table holds the failing cases found in the architecture of the library and
 the wake-up block, with the fix each one got and the test or run that covers it.
 Cases 1 to 11 come from the design review, and cases 12 to 15 from a second
 reading of the architecture, in which nothing was simulated, so their severities
-are our own estimate. Case 21 came from a place-and-route try of a 191-instance
+are our own estimate. Case 18 comes from a review of the changed architecture. Case 21 came from a place-and-route try of a 191-instance
 block with ten of each first-wave cell, routed by OpenROAD on the kit platform's
 power grid. Where a part is not built yet, the cover column says open
 and names what will cover it. Bench figures in the cover column are those of
@@ -78,7 +78,9 @@ views/bench/values.csv, whose first line names the sign-off run that made them.
      - A sg13g2_lgcp_1 in AON_H gates the SW clock, enabled by the controller
        through a shifter. The clock is stopped before SAVE and started again
        only after ISO_N rises.
-     - Open, the block's sequence simulation with a free-running port clock.
+     - The block's testbench runs with a free-running 50 MHz port clock and
+       finds no gated clock edge while SAVE or RESTORE is high, on the RTL and
+       on the netlist. Open for the routed block's sequence simulation.
    * - 6
      - A shifter's VDDL pin in an AON_H row and a header's TVDD pin in the SW
        row that shares its VSS rail meet end to end on one Metal2 track. DRC
@@ -137,8 +139,10 @@ views/bench/values.csv, whose first line names the sign-off run that made them.
        ngspice runs a corner (666 s at tt and 612 s at ss), because one flop
        copy a deck came out cheaper than several (README, characterising the
        retention flop). The unit tests took 226 s, and signoff's arcs 307 s,
-       spec 327 s, logic 121 s and faults 76 s. Open, the eight AON_L kit
-       cell types, which come with the block and its lowered-supply Liberty.
+       spec 327 s, logic 121 s and faults 76 s. The block's don't-use list
+       leaves eight kit cell types for AON_L, of which the synthesised netlist
+       uses seven, and lumora.blocknet checks both (doc/block.rst). Open, their
+       lowered-supply Liberty.
    * - 11
      - An area limit of 78.9 um2 leaves 14.4 um of width for the flop once the
        island zone has taken 6.2 um, against 13.92 um for the kit's hand-packed
@@ -178,12 +182,18 @@ views/bench/values.csv, whose first line names the sign-off run that made them.
        loses its state in sleep and nothing sets it on waking. It counts on from
        a random value, which the opened clamps pass to AON_L.
      - medium
-     - Not built yet. When built, the controller must pulse RESET_B low for one
-       cycle once VVDD is up and before the RESTORE pulse. RESET_B must never
-       change the balloon, so that RESTORE still returns the saved values.
-     - The retention_x1 bench pulses RESET_B low after the wake-up and releases
-       it 90 ns before RESTORE, and both values are restored. The block's
-       sequence simulation is open, and the case stands on the pending list.
+     - The controller pulls RESET_B low for one 32 kHz step (WAKE_RESET) once
+       VVDD is up and releases it a whole step before the RESTORE pulse.
+       RESET_B clears the event counter and the slaves of the LURDFF_X1, never
+       their balloons, so RESTORE still returns the saved total.
+     - The block's testbench (doc/block.rst) finds the event counter at zero at
+       the first gated clock edge after each of the three wake-ups, and the
+       total restored after both sleeps, on the RTL and on the netlist. The
+       fault ``reset_pulse_removed`` (no RESET_B pulse) is caught by that
+       check. The retention_x1 bench restores both values after a RESET_B
+       pulse, and its least RESET_B-to-RESTORE time is -20.31 ns at tt and
+       -20.53 ns at ss. The case stays open for the routed block's sequence
+       simulation, in which SW's kit flops lose their state (case 13).
    * - 15
      - The SW clock enable goes from the 32 kHz controller through a shifter
        straight into sg13g2_lgcp_1, which is clocked by the unrelated port
@@ -191,12 +201,31 @@ views/bench/values.csv, whose first line names the sign-off run that made them.
        late pulse, so some SW flops take new data, others keep the old, and
        SAVE stores the mixed state while STA sees only a budgeted port delay.
      - high
-     - Not built yet. When built, the enable must pass a two-flop synchroniser
-       in AON_H, clocked by the port clock and reset to clock off, between its
-       shifter and sg13g2_lgcp_1.
-     - Open, a netlist check that the enable passes two port-clock flops in
-       AON_H, and the block's sequence simulation. The case stands on the
-       pending list.
+     - The enable passes a two-flop synchroniser in AON_H on the port clock,
+       reset to clock off by the block reset through its own shifter. A third
+       flop drives the gate one port cycle later, so the window's last edge
+       sees the synchroniser's output low and adds the events to the total.
+     - lumora.blocknet checks the netlist: every path from a shifter or a
+       module input to a clock gate's enable passes at least two flops on the
+       gated clock (three in the block). The fault ``enable_unsynchronised``
+       fails it with 0 flops. The testbench measures the gated clock's
+       shortest high and low times (10.000 ns each at 50 MHz), but a
+       zero-delay simulation cannot show a latch closing on a changing level,
+       so the netlist check is what holds the case.
+   * - 18
+     - RESET_B's release and RESTORE's rise came from one controller edge.
+       Through two shifters and unequal loads RESTORE rises first, and the
+       restore path fights the reset for up to the 1.64 ns restore time.
+     - high
+     - The controller releases RESET_B in WAKE_RELEASE, a whole 32 kHz step
+       before RESTORE rises in WAKE_RESTORE. The retention bench gives the
+       least RESET_B-to-RESTORE time for LURDFF_X1's datasheet.
+     - The block's testbench measures RESET_B's rise to RESTORE's rise at SW's
+       pins, 30,517.578 ns (one tick) in both wake-ups, and fails under a tick
+       less 1 ns. The fault ``reset_with_restore`` (RESET_B released on the
+       RESTORE step) fails it. The retention_x1 bench finds that both a saved
+       0 and a saved 1 still come back with RESTORE rising 20.31 ns (tt) and
+       20.53 ns (ss) before RESET_B, so one tick leaves a wide margin.
    * - 21
      - Where a power stripe crosses a row, pdngen drops a via stack on the rail
        whose Metal2 pad is 0.29 um tall and centred on the rail, so it reaches

@@ -13,8 +13,8 @@ them all.
 
 Two commands, from the repository's root:
 
-    make          # builds the library into build/: layouts, LEF, extraction, characterisation, Liberty, Verilog, datasheets
-    make test     # unit tests, the rule-pair DRC, then the whole sign-off
+    make          # builds the library into build/: layouts, LEF, extraction, characterisation, Liberty, Verilog, datasheets, and the wake-up block's netlist
+    make test     # unit tests, the rule-pair DRC, the wake-up block's netlist checks and testbench, then the whole sign-off
 
 `make` creates a Python environment in build/venv from requirements.txt
 (gdstk, numpy, klayout, pytest, liberty-parser, all taken by these names from PyPI) with the
@@ -30,8 +30,8 @@ The project needs these tools of the machine, and installs none of them:
 | KLayout and the kit's run_drc.py, run by `$PYTHON_EXE` | the rule-pair DRC test of the rule table |
 | OpenROAD, with the ihp-sg13g2 platform of OpenROAD-flow-scripts | the grid-pad test: pdngen's via stacks on the rails, which set the cells' Metal2 inset |
 | Magic, Netgen, ngspice | called by `signoff` |
-| OpenSTA (`sta`), Yosys | the Liberty tests: each reads the library without a warning |
-| Icarus Verilog, Verilator | the Verilog tests: compile, lint and the retention testbench |
+| OpenSTA (`sta`), Yosys | the Liberty tests: each reads the library without a warning; the wake-up block's synthesis and its timing report at ss |
+| Icarus Verilog, Verilator | the Verilog tests: compile, lint and the retention testbench; the wake-up block's testbench |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/lumora.toml` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in
@@ -112,6 +112,25 @@ line names the sign-off run that made them. After a whole
 `signoff run signoff/lumora.toml`, `make update-bench` refreshes that file from the
 run, and `make update-views` the datasheets.
 
+## The wake-up block
+
+The block in block/ proves the cells in use. AON_L counts 32 kHz ticks on VDDL and steps the
+switched domain through sleep and wake-up. AON_H shifts the controller's signals to 1.2 V,
+synchronises SW's clock enable and clamps SW's outputs. SW adds the events of each active window
+to a total that eight LURDFF_X1 keep through every sleep, on VVDD from its LUHDR_X4 headers.
+doc/block.rst describes the design, the sequence, the port clock and the header count.
+
+| step | command | output |
+|---|---|---|
+| synthesis, kit Liberty at typ and ours at tt, hierarchy kept per domain | `make block-netlist` | build/block/wakeup.v, wakeup.json, synth_stat.txt, synth_ss_timing.txt |
+| header count of SW at ss | `make block-netlist` | build/block/headers.rst |
+| netlist checks (domains, AON_L's cell types, library cells used, enable synchroniser) | `make block-sim` | printed |
+| testbench on the RTL with supply-aware models of our cells, and on the netlist | `make block-sim` | build/block/rtl_sim.log, netlist_sim.log |
+
+`make` runs the first step after the library, and `make test` the others. Both steps take the
+library as built, so that signoff's three block faults rebuild only the block. The block is not
+placed and routed yet.
+
 ## Where things are
 
 | path | content |
@@ -132,6 +151,8 @@ run, and `make update-views` the datasheets.
 | lumora/kitcheck.py | our characteriser's delays on sg13g2_inv_1 and sg13g2_and2_1 against the kit's Liberty |
 | lumora/assembly.py, lumora/islands.py | cells placed together for layout tests; well clearance around TVDD islands |
 | lumora/gridpads.py | the power grid's Metal2 pads on the rails, read from pdngen, and their clearance to a cell's Metal2 |
+| lumora/blocknet.py, lumora/headercount.py | the wake-up block's netlist checks and its header count |
+| block/ | the wake-up block's RTL, testbench, synthesis script, AON_L's don't-use list, planned floorplan and timing script |
 | cells/ | CDL schematics, sizes.toml, cells.toml (pins, functions, related supplies, kind) |
 | views/lef/, views/lib/, views/verilog/ | committed LEF, Liberty and Verilog views, refreshed by `make update-views` |
 | views/bench/values.csv | bench figures of the last whole sign-off run, refreshed by `make update-bench` |
