@@ -50,7 +50,7 @@ BENCH_FIGURES := views/bench/values.csv
 datasheets: liberty
 	$(PYTHON) -m lumora.datasheet $(CELLS) --lib build/lib --gds build/gds --bench $(BENCH_FIGURES) --out build/doc/cells
 
-# Wake-up block: netlist from the kit's typical Liberty and ours, then the header count on it
+# Wake-up block: netlist from the kit's typical Liberty and ours, its timing at ss, and the header count on it
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 BLOCK := build/block
@@ -64,6 +64,8 @@ block-netlist:
 	  TMPDIR=/tmp yosys -q -c block/synth.tcl -l $(BLOCK)/synth.log
 	KIT_LIB=$(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib LUMORA_LIB=build/lib/lumora_ss_1p08V_125C.lib \
 	  NETLIST=$(BLOCK)/wakeup.v sta -no_init -exit block/sta/synth_ss.tcl > $(BLOCK)/synth_ss_timing.txt
+	$(PYTHON) -m lumora.headercount --netlist $(BLOCK)/wakeup.json --lib build/lib/lumora_ss_1p08V_125C.lib \
+	  --kit-lib $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib --floorplan block/floorplan.toml --out $(BLOCK)/headers.rst
 
 # The netlist's checks, then the testbench on the RTL with supply-aware models of our cells and on the netlist.
 # block-netlist and block-sim take the library as built, so that a planted fault rebuilds only the block.

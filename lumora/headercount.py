@@ -548,12 +548,14 @@ def domain_current(leaves, cells, outside):
         clock += sum(cell.clock_energy.values())
         inputs += sum(cell.input_energy.values())
         leakage += cell.leakage
-        # LURDFF_X1's Liberty puts each clock event's whole energy on Q and on Q_N alike, so its unconnected Q_N
-        # counts the event a second time; we keep that as margin
+        # A flop's Liberty puts the whole energy of an event that switches Q and Q_N on each of them, as the
+        # kit's flops do, so a flop's event counts once, at its larger output
+        energies = []
         for pin in cell.outputs:
             farads = load(leaf.pins.get(pin))
-            output += sum(cell.edges(pin, farads)) / 2
+            energies.append(sum(cell.edges(pin, farads)) / 2)
             net_energy += 0.5 * farads * VDD_V ** 2
+        output += max(energies, default=0.0) if cell.clocks else sum(energies)
     return Parts(clock, output, inputs, net_energy, leakage)
 
 
@@ -643,7 +645,8 @@ def report(found, netlist, kit_path, our_path, floorplan):
              "headers' own currents do not pass the headers. In the worst case every flop's clock pin sees both "
              "edges in every port cycle, and every output and every other input pin of the domain makes one "
              "transition in every cycle, at the mean of its rise and fall energy. Each edge takes its largest "
-             "energy over the related pins and states. An output is read at its net's load, an unconnected one "
+             "energy over the related pins and states. A flop carries the whole energy of an event on Q and on "
+             "Q_N alike, so the event counts once, at its larger output. An output is read at its net's load, an unconnected one "
              "at the table's first load. Every net that the domain drives draws C V^2 on each rising edge, where "
              "C is the sum of the rise capacitances of the input pins on it. Wire capacitance is not included "
              "before layout. Nets driven from outside the domain are charged by their drivers. Each cell leaks "

@@ -22,7 +22,8 @@ FLOORPLAN = CASES / "floorplan.toml"
 #   clock   flop CLK on VDD: rise 0.005 + fall 0.009 pJ                                    = 14 fJ
 #   outputs flop Q: rise from CLK (0.030, 0.040) at 0.4 = 0.034,
 #             fall from RESET_B 0.040 over CLK (0.020, 0.030) at 0.4 = 0.024, mean         = 37 fJ
-#           flop Q_N, unconnected, at the first load: rise 0.008, fall 0.002, mean          =  5 fJ
+#           flop Q_N, unconnected, at the first load: rise 0.008, fall 0.002, mean 5 fJ; the flop's event
+#             counts once, at its larger output, Q
 #           logic Y: rise from A (0.010, 0.020) at 0.3 = 0.013 over B 0.006,
 #             fall from B (0.010, 0.020) at 0.3 = 0.013 over A 0.004, mean                  = 13 fJ
 #   inputs  flop D on VDD: rise 0.001, fall 0.004, mean                                     = 2.5 fJ
@@ -30,13 +31,13 @@ FLOORPLAN = CASES / "floorplan.toml"
 #   leakage flop 3000 pW (VDD's larger state) + logic 700 pW                                = 3.7 nW
 #
 # The TVDD groups and the header's leakage (0.9 pJ, 90 nW, 50 nW) must not be counted. The current is
-# (76.7488 fJ x 50 MHz + 3.7 nW) / 1.08 V = 3.84114 uW / 1.08 V = 3.556611 uA.
+# (71.7488 fJ x 50 MHz + 3.7 nW) / 1.08 V = 3.59114 uW / 1.08 V = 3.325130 uA.
 CLOCK_J = 14e-15
-OUTPUT_J = 55e-15
+OUTPUT_J = 50e-15
 INPUT_J = 2.5e-15
 NET_J = 5.2488e-15
 LEAKAGE_W = 3.7e-9
-CURRENT_A = 3.841140e-6 / 1.08
+CURRENT_A = 3.591140e-6 / 1.08
 OTHER_LEAKAGE_W = 700e-12
 AREA_SW_UM2 = 54.0
 
@@ -92,6 +93,16 @@ def test_largest_related_pin_in_both_orders(tmp_path):
     text = swapped(text, 'values ("0.004, 0.004", "0.004, 0.004");', 'values ("0.011, 0.019", "0.009, 0.021");')
     found = run(kit=write(tmp_path, "kit.lib", text))
     assert found["parts"].output == close(OUTPUT_J)
+
+
+@pytest.mark.parametrize("rise, fall, output_j", [("0.006", "0.002", OUTPUT_J), ("0.090", "0.070", 56e-15)])
+def test_a_flop_event_counts_once_at_its_larger_output(tmp_path, rise, fall, output_j):
+    # Unconnected Q_N reads its first load column: 5 fJ as given, under Q's 37 fJ, or with its first entries
+    # raised (0.090 + 0.010) / 2 = 0.050 and (0.070 + 0.002) / 2 = 0.036 pJ, a mean of 43 fJ over it
+    text = OURS.read_text().replace('values ("0.006, 0.008", "0.010, 0.012");',
+                                    f'values ("{rise}, 0.008", "0.010, 0.012");')
+    text = text.replace('values ("0.002, 0.004", "0.002, 0.004");', f'values ("{fall}, 0.004", "0.002, 0.004");')
+    assert run(ours=write(tmp_path, "ours.lib", text))["parts"].output == close(output_j)
 
 
 def test_largest_leakage_state_in_both_orders(tmp_path):
