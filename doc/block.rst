@@ -283,7 +283,61 @@ own enable flop.
 Header count
 ------------
 
-HEADER_COUNT_SECTION
+SW runs on VVDD from LUHDR_X4 headers, each rated 150 uA at 5 % drop. lumora/headercount.py takes
+SW's worst current from VVDD at ss (1.08 V, 125 C) at the 50 MHz port clock, from the synthesised
+netlist and the ss Liberty of the kit and ours, and ``make`` writes its report to
+build/block/headers.rst. Only energy drawn from VDD counts, because the TVDD shares of LURDFF_X1
+and the headers' own currents do not pass the headers. The worst case is a bound, not a workload:
+
+- every flop's clock pin sees both edges in every port cycle;
+- every output and every other input pin makes one transition in every cycle, at the mean of its
+  rise and fall energy, each edge at its largest energy over the related pins and states, at the
+  net's load and an input slew of 0.1 ns;
+- a flop's Liberty carries the whole energy of an event on Q and on Q_N alike, so the event
+  counts once, at its larger output;
+- every net that SW drives draws C V^2 on each rising edge, with C the sum of the rise
+  capacitances of the pins on it and no wire before layout;
+- every cell leaks its largest state on VDD.
+
+.. list-table:: Header count from ``make block-netlist`` at commit 088fd44
+   :header-rows: 1
+
+   * - part
+     - energy per cycle (fJ)
+     - current (uA)
+   * - clock pins
+     - 408.16
+     - 18.90
+   * - outputs
+     - 653.66
+     - 30.26
+   * - other input pins
+     - 219.15
+     - 10.15
+   * - nets
+     - 305.19
+     - 14.13
+   * - leakage
+     -
+     - 0.10
+   * - total
+     -
+     - 73.53
+
+The current needs one header. Every SW row must hold at least one, and the planned floorplan
+(block/floorplan.toml, 160.32 um wide, from the bottom 10 rows of AON_L, 2 of AON_H and 8 of SW)
+has 8 SW rows, so the block has 8 headers (``HEADERS`` in ``sw``), and the tool fails when the
+netlist's count differs. The same run gives each region's cell area against its rows: AON_L
+45.3 %, AON_H 36.2 % and SW 47.5 %, where the tool fails above 70 %. The bound is loose on
+purpose. RESET_B, for example, is counted as toggling at 50 MHz on every kit flop, about 5.8 uA,
+yet even twice the total would need only one header.
+
+tests/test_headercount.py checks the tool against a hand calculation of a three-cell SW (3.3251 uA)
+to a relative 1e-9. Its per-pin energies on the real netlist were also read by hand from the
+tables for ``sw/bits[0].flop`` (LURDFF_X1: CLK 17.75 fJ for both edges, Q 25.88 fJ rising and
+26.56 fJ falling at its 10.02 fF load, D 2.58 fJ) and for one sg13g2_dfrbpq_1 of the event counter
+(CLK 33.27 fJ, Q 19.77 and 20.54 fJ at 10.99 fF), and they agree with the tool's to the printed
+digits.
 
 Testbench
 ---------
