@@ -9,13 +9,14 @@ CASES = ROOT / "tests" / "cases" / "wakeup_tb"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 
 
-def simulate(tmp_path, *extra):
-    """The block's testbench on the RTL with supply-aware models, with extra root modules that disturb it."""
+def simulate(tmp_path, *extra, late_ns=None):
+    """The block's testbench on the RTL with supply-aware models, with a second root module that disturbs it."""
     sources = [ROOT / "block" / "tb" / "wakeup_tb.v", ROOT / "block" / "rtl" / "wakeup.v",
                *sorted((ROOT / "views" / "verilog").glob("*.v")),
                KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v", *extra]
     program = tmp_path / "tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-DUSE_POWER_PINS", "-o", str(program),
+    late = [] if late_ns is None else [f"-Pdisturb.LATE_NS={late_ns}"]
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-DUSE_POWER_PINS", *late, "-o", str(program),
                                *map(str, sources)], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     return subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=300)
@@ -34,8 +35,8 @@ def test_the_block_passes(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("high_short", "short pulse on the gated clock"),
-    ("low_short", "short pulse on the gated clock"),
+    ("high_late", "short pulse on the gated clock"),
+    ("low_late", "short pulse on the gated clock"),
     ("reset_late", "RESET_B high for less than one 32 kHz tick before RESTORE rose"),
     ("counter_left", "event counter not zero at the first clock edge after a wake-up"),
     ("output_x", "x on an output"),
@@ -49,24 +50,20 @@ def test_a_disturbed_run_fails(tmp_path, case, message):
     assert "PASS" not in run.stdout.splitlines()
 
 
-@pytest.mark.parametrize("case, shortest", [
-    ("high_long", "shortest high 9.100 ns, shortest low 10.000 ns"),
-    ("low_long", "shortest high 10.000 ns, shortest low 9.100 ns"),
+@pytest.mark.parametrize("case, late_ns, shortest", [
+    ("high_late", 1.1, "shortest high 8.900 ns, shortest low 10.000 ns"),
+    ("high_late", 0.9, "shortest high 9.100 ns, shortest low 10.000 ns"),
+    ("low_late", 1.1, "shortest high 10.000 ns, shortest low 8.900 ns"),
+    ("low_late", 0.9, "shortest high 10.000 ns, shortest low 9.100 ns"),
 ])
-def test_a_pulse_just_over_the_bound_passes(tmp_path, case, shortest):
-    run = simulate(tmp_path, CASES / f"{case}.v")
-    assert passed(run), run.stdout
+def test_the_shortest_pulses_either_side_of_the_bound(tmp_path, case, late_ns, shortest):
+    run = simulate(tmp_path, CASES / f"{case}.v", late_ns=late_ns)
     assert shortest in run.stdout
+    assert passed(run) == (late_ns < 1.0)
 
 
-def test_reset_just_inside_the_bound_passes(tmp_path):
-    run = simulate(tmp_path, CASES / "reset_late_inside.v")
-    assert passed(run), run.stdout
-    assert "least RESET_B rise to RESTORE rise at SW: 30516.678 ns" in run.stdout
-
-
-def test_the_shortest_pulses_are_reported_both_ways(tmp_path):
-    high = simulate(tmp_path, CASES / "high_short.v")
-    low = simulate(tmp_path, CASES / "low_short.v")
-    assert "shortest high 8.900 ns, shortest low 10.000 ns" in high.stdout
-    assert "shortest high 10.000 ns, shortest low 8.900 ns" in low.stdout
+@pytest.mark.parametrize("late_ns, least", [(1.1, "30516.478"), (0.9, "30516.678")])
+def test_reset_either_side_of_its_bound(tmp_path, late_ns, least):
+    run = simulate(tmp_path, CASES / "reset_late.v", late_ns=late_ns)
+    assert f"least RESET_B rise to RESTORE rise at SW: {least} ns" in run.stdout
+    assert passed(run) == (late_ns < 1.0)
