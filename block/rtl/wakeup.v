@@ -1,7 +1,7 @@
 // Wake-up block: AON_L counts 32 kHz ticks on VDDL and steps the switched domain through sleep and wake-up,
 // AON_H shifts the controller's signals to 1.2 V, synchronises the clock enable and clamps SW's outputs, and
 // SW adds the events of each active window to a total that the LURDFF_X1 balloons keep through every sleep.
-// Our cells and the clock gate are instantiated by name; the rest is synthesised.
+// Our cells, the clock gate and the buffers on the crossings are instantiated by name; the rest is synthesised.
 `timescale 1ns / 1ps
 
 module wakeup (
@@ -251,6 +251,7 @@ endmodule
 // Switched domain on VVDD from its headers: the event counter on kit flops, which RESET_B clears after every
 // wake-up, and the retained total in LURDFF_X1
 module sw #(
+    // One a SW row of the planned floorplan, more than SW's current needs; lumora.headercount checks it
     parameter HEADERS = 8
 ) (
 `ifdef USE_POWER_PINS
