@@ -11,7 +11,9 @@ from functools import cached_property
 from pathlib import Path
 
 from liberty.parser import LibertyParser
-from liberty.types import EscapedString
+
+from lumora.energyreport import interpolate
+from lumora.liberty import LibertyError, array, plain
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -51,10 +53,6 @@ class HeaderCountError(Exception):
 
 # Liberty attributes
 
-def plain(value):
-    return value.value if isinstance(value, EscapedString) else value
-
-
 def text(group, key, where):
     found = group.get_attributes(key)
     if len(found) > 1:
@@ -77,16 +75,11 @@ def real(group, key, where):
 
 def numbers(group, key, where):
     """Rows of numbers of a complex attribute such as index_1 or values."""
-    found = group.get_attributes(key)
-    if len(found) != 1:
-        raise HeaderCountError(f"{where} has {len(found)} {key} attributes, not one")
-    rows = []
-    for row in found[0] if isinstance(found[0], list) else [found[0]]:
-        try:
-            rows.append([float(item) for item in str(plain(row)).split(",")])
-        except ValueError as problem:
-            raise HeaderCountError(f"{where}: {key} holds '{plain(row)}', which is not a list of numbers") from problem
-    if not rows or any(not all(math.isfinite(value) for value in row) for row in rows):
+    try:
+        rows = array(group, key, where)
+    except LibertyError as problem:
+        raise HeaderCountError(str(problem)) from problem
+    if not rows or any(not row or not all(math.isfinite(value) for value in row) for row in rows):
         raise HeaderCountError(f"{where}: {key} is empty or not finite")
     return rows
 
@@ -98,20 +91,13 @@ def name_of(group):
 # Tables
 
 def along(index, point, axis, where):
-    """Lower entry and share of the next one for point on index. A load below the first entry is read at it, so an
-    unconnected output takes the table's lightest load."""
+    """The point at which to read index. A load below the first entry is read at it, so an unconnected output takes
+    the table's lightest load."""
     if any(upper <= lower for lower, upper in zip(index, index[1:])):
         raise HeaderCountError(f"{where}: {axis} index does not rise")
     if axis == AXES[1] and point < index[0]:
-        point = index[0]
-    if not index[0] <= point <= index[-1]:
-        raise HeaderCountError(f"{where}: {axis} {point:g} lies outside the index {index[0]:g} to {index[-1]:g}")
-    if len(index) == 1:
-        return 0, 0.0
-    for low in range(len(index) - 1):
-        if point <= index[low + 1]:
-            return low, (point - index[low]) / (index[low + 1] - index[low])
-    return len(index) - 2, 1.0
+        return index[0]
+    return point
 
 
 def lookup(table, library, slew, load, where):
@@ -136,24 +122,25 @@ def lookup(table, library, slew, load, where):
             raise HeaderCountError(f"{where}: template {template_name} has variable_{number} {variable}")
         source = table if table.get_attributes(f"index_{number}") else template
         index = numbers(source, f"index_{number}", where)[0]
-        axes.append((index, *along(index, points[variable], variable, where)))
+        axes.append((index, along(index, points[variable], variable, where)))
 
+    # A one-axis table is read as a single column
     if len(axes) == 1:
-        (index, low, share), = axes
+        (index, point), = axes
         flat = [value for row in values for value in row]
         if len(flat) != len(index):
             raise HeaderCountError(f"{where}: {len(flat)} values on an index of {len(index)}")
-        return flat[low] * (1 - share) + flat[min(low + 1, len(flat) - 1)] * share
-    if len(axes) != 2:
+        axes, values = [(index, point), ([0.0], 0.0)], [[value] for value in flat]
+    elif len(axes) != 2:
         raise HeaderCountError(f"{where}: template {template_name} has no variables")
 
-    (rows, row, share_row), (columns, column, share_column) = axes
+    (rows, row_point), (columns, column_point) = axes
     if len(values) != len(rows) or any(len(line) != len(columns) for line in values):
         raise HeaderCountError(f"{where}: values are not {len(rows)} x {len(columns)}")
-    row_next, column_next = min(row + 1, len(rows) - 1), min(column + 1, len(columns) - 1)
-    low = values[row][column] * (1 - share_column) + values[row][column_next] * share_column
-    high = values[row_next][column] * (1 - share_column) + values[row_next][column_next] * share_column
-    return low * (1 - share_row) + high * share_row
+    try:
+        return interpolate(rows, columns, values, row_point, column_point)
+    except LibertyError as problem:
+        raise HeaderCountError(f"{where}: {problem}") from problem
 
 
 # Libraries

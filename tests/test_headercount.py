@@ -230,3 +230,33 @@ def test_missing_leakage_fails(tmp_path):
     assert text.count(states) == 1
     with pytest.raises(HeaderCountError, match="kit_nand2 in kit.lib has no leakage_power"):
         run(kit=write(tmp_path, "kit.lib", text.replace(states, "")))
+
+
+# Table reading
+
+@pytest.mark.parametrize("slew_ns, fails", [(0.1501, True), (0.1499, False), (0.0499, True), (0.0501, False)])
+def test_a_slew_just_outside_the_index_fails(monkeypatch, slew_ns, fails):
+    monkeypatch.setattr(headercount, "SLEW_NS", slew_ns)
+    if fails:
+        with pytest.raises(HeaderCountError, match="outside the index"):
+            run()
+    else:
+        assert run()["failures"] == []
+
+
+@pytest.mark.parametrize("end_pf, fails", [("0.0039", True), ("0.0041", False)])
+def test_a_load_just_over_the_index_fails(tmp_path, end_pf, fails):
+    # the kit's logic cell drives net d, 0.004 pF
+    text = KIT.read_text().replace('index_2 ("0.001, 0.011");', f'index_2 ("0.001, {end_pf}");')
+    kit = write(tmp_path, "kit.lib", text)
+    if fails:
+        with pytest.raises(HeaderCountError, match="outside the index"):
+            run(kit=kit)
+    else:
+        assert run(kit=kit)["failures"] == []
+
+
+def test_an_index_that_does_not_rise_fails(tmp_path):
+    text = KIT.read_text().replace('index_1 ("0.05, 0.15");', 'index_1 ("0.15, 0.05");')
+    with pytest.raises(HeaderCountError, match="does not rise"):
+        run(kit=write(tmp_path, "kit.lib", text))
