@@ -12,7 +12,7 @@ GATES := LUSHRCC_X1 LUISOLO_X1 LUHDR_X4
 KIT := sg13g2_inv_1 sg13g2_and2_1
 CORNERS := tt ss
 
-.PHONY: all views extracted characterise liberty verilog energy datasheets block block-netlist block-test block-sim test unit signoff lock clean update-views update-bench
+.PHONY: all views extracted characterise liberty verilog energy datasheets block block-netlist block-test block-sim stacked-rows test unit signoff lock clean update-views update-bench
 
 all: views liberty verilog energy datasheets block
 
@@ -84,6 +84,10 @@ block-sim:
 	  2> $(BLOCK)/netlist_compile.log || { cat $(BLOCK)/netlist_compile.log; exit 1; }
 	vvp -n $(BLOCK)/netlist.vvp > $(BLOCK)/netlist_sim.log; status=$$?; cat $(BLOCK)/netlist_sim.log; \
 	  [ $$status -eq 0 ] && grep -qx PASS $(BLOCK)/netlist_sim.log
+
+# Our cells across shared VDD and VSS rails at every site offset, through the kit's DRC; a fault's command
+stacked-rows: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests/test_stacked_rows.py
 
 # Unit tests, rule-pair DRC included, the block's testbench, then the whole sign-off on a fresh build
 test: all unit block-test signoff

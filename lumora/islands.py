@@ -39,25 +39,34 @@ def read(path, top):
     return layout, cell
 
 
-def wells(layout, top, island_cells):
-    """(islands, other wells) as merged regions of the top cell."""
+def wells_by_cell(layout, top, island_cells):
+    """({island cell: its islands}, other wells) as merged regions of the top cell."""
     index = layout.find_layer(*layer("NWell.drawing"))
     if index is None:
         raise IslandError("the layout has no NWell")
-    islands, others = db.Region(), db.Region(top.shapes(index))
+    islands, others = {name: db.Region() for name in island_cells}, db.Region(top.shapes(index))
     zone = db.Box(-10 ** 9, round(ISLAND_Y[0] / NM / layout.dbu), 10 ** 9, round(ISLAND_Y[1] / NM / layout.dbu))
     for instance in top.each_inst():
         child = instance.cell
         drawn = db.Region(child.begin_shapes_rec(index)).merged()
         if child.name in island_cells:
             # an island cell's wells in the island zone are islands, any other is its VDD well
-            islands.insert(drawn.inside(db.Region(zone)).transformed(instance.cplx_trans))
+            islands[child.name].insert(drawn.inside(db.Region(zone)).transformed(instance.cplx_trans))
             others.insert(drawn.not_inside(db.Region(zone)).transformed(instance.cplx_trans))
         else:
             others.insert(drawn.transformed(instance.cplx_trans))
-    if islands.is_empty():
+    if all(region.is_empty() for region in islands.values()):
         raise IslandError(f"no instance of {', '.join(island_cells)} with a well in {top.name}")
-    return islands.merged(), others.merged()
+    return {name: region.merged() for name, region in islands.items()}, others.merged()
+
+
+def wells(layout, top, island_cells):
+    """(islands, other wells) as merged regions of the top cell."""
+    by_cell, others = wells_by_cell(layout, top, island_cells)
+    islands = db.Region()
+    for region in by_cell.values():
+        islands += region
+    return islands.merged(), others
 
 
 def clearances(path, top, island_cells):
@@ -76,4 +85,28 @@ def clearances(path, top, island_cells):
                 found.append((name, 0.0, touching.bbox().to_dtype(layout.dbu)))
         for pair in pairs.each():
             found.append((name, pair.distance() * layout.dbu, pair.bbox().to_dtype(layout.dbu)))
+    return found
+
+
+def least_distances(path, top, island_cells, reach=5.0):
+    """{island cell: (distance in um, box)} from its islands to the nearest well that is not an island.
+
+    A well that touches an island is 0 um away. A cell with no instance, or with no
+    other well within reach um of its islands, raises.
+    """
+    layout, cell = read(path, top)
+    by_cell, others = wells_by_cell(layout, cell, island_cells)
+    found = {}
+    for name, islands in by_cell.items():
+        if islands.is_empty():
+            raise IslandError(f"no instance of {name} with a well in {top}")
+        touching = islands.interacting(others)
+        if not touching.is_empty():
+            found[name] = (0.0, touching.bbox().to_dtype(layout.dbu))
+            continue
+        pairs = islands.separation_check(others, round(reach / layout.dbu), False, db.Metrics.Euclidian)
+        if pairs.is_empty():
+            raise IslandError(f"no well within {reach} um of a {name} island in {top}")
+        nearest = min(pairs.each(), key=lambda pair: (pair.distance(), pair.bbox().left, pair.bbox().bottom))
+        found[name] = (nearest.distance() * layout.dbu, nearest.bbox().to_dtype(layout.dbu))
     return found

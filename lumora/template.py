@@ -9,8 +9,13 @@ RAIL_HALF = 220
 TIE_HALF = 150
 TIE_PSD_HALF = 180
 WELL_TIE = (3630, 3930)
-NWELL_Y = (1750, 4170)
-NWELL_OVERHANG = 240
+
+# The VDD-edge well band: NW.e around the well-tie strip, which every cell draws from
+# edge to edge as the kit cells do. Across a shared VDD rail the bands and strips of
+# the two rows then overlap and merge at any site offset.
+NWELL_OVERHANG = nm(rule("NW.e"))
+VDD_BAND = (WELL_TIE[0] - NWELL_OVERHANG, WELL_TIE[1] + NWELL_OVERHANG)
+NWELL_Y = (1750, VDD_BAND[1])
 PSD_OVERHANG = 70
 PMOS_PSD_Y = (1760, 3600)
 
@@ -26,8 +31,9 @@ NMOS_BAND = (480, 1440)
 PMOS_BAND = (2060, 3300)
 
 # Legal zone of a TVDD NWell island: NW.f to the substrate ties at the VSS edge,
-# NW.b1 to the next row's well and to a neighbour's well 0.30 um past its side.
-ISLAND_Y = (390, 1590)
+# NW.b1 to the cell's own VDD band, which is also where the next row's well ends,
+# and NW.b1 to a neighbour's well 0.30 um past its side.
+ISLAND_Y = (TIE_HALF + nm(rule("NW.f")), VDD_BAND[0] - nm(rule("NW.b1")))
 ISLAND_SIDE = 2100
 ISLAND_TIE_IN = 240
 
@@ -51,6 +57,7 @@ class RowCell(Drawing):
         self.rect("prBoundary.boundary", 0, 0, self.width, HEIGHT)
         self.rails()
         self.substrate_tie()
+        self.vdd_band()
         if vdd_well:
             self.vdd_well(0, self.width)
 
@@ -81,23 +88,24 @@ class RowCell(Drawing):
         self.rect("pSD.drawing", -PSD_OVERHANG, -TIE_PSD_HALF, self.width + PSD_OVERHANG, TIE_PSD_HALF)
         self.tie_contacts(0)
 
+    def vdd_band(self):
+        """The VDD-edge well band and its well-tie strip from edge to edge, the strip contacted to the rail."""
+        self.rect("NWell.drawing", -NWELL_OVERHANG, VDD_BAND[0], self.width + NWELL_OVERHANG, VDD_BAND[1])
+        self.rect("Activ.drawing", 0, WELL_TIE[0], self.width, WELL_TIE[1])
+        self.tie_contacts((WELL_TIE[0] + WELL_TIE[1]) // 2)
+
     def vdd_well(self, x0, x1):
-        """The row's VDD well with its tie and the PMOS implant, from x0 to x1.
+        """The row's VDD well down to the PMOS band, with the PMOS implant, from x0 to x1.
 
         A span that starts or ends at a cell side reaches past it as the kit cells'
-        wells do; an inner end stops at x0 or x1.
+        wells do; an inner end stops at x0 or x1. The well joins the VDD band, which
+        holds the tie.
         """
         left = x0 - NWELL_OVERHANG if x0 == 0 else x0
         right = x1 + NWELL_OVERHANG if x1 == self.width else x1
         self.rect("NWell.drawing", left, NWELL_Y[0], right, NWELL_Y[1])
         self.rect("pSD.drawing", x0 - PSD_OVERHANG if x0 == 0 else x0, PMOS_PSD_Y[0],
                   x1 + PSD_OVERHANG if x1 == self.width else x1, PMOS_PSD_Y[1])
-        tie = (x0 if x0 == 0 else x0 + NWELL_OVERHANG, x1 if x1 == self.width else x1 - NWELL_OVERHANG)
-        self.rect("Activ.drawing", tie[0], WELL_TIE[0], tie[1], WELL_TIE[1])
-        for index in range(self.sites):
-            x = index * SITE + SITE // 2
-            if tie[0] + CONT // 2 + 70 <= x <= tie[1] - CONT // 2 - 70:
-                self.contact(x, (WELL_TIE[0] + WELL_TIE[1]) // 2)
 
     def to_rail(self, x, y, rail):
         """Metal1 from a contact column at x (top or bottom end y) to a rail."""
@@ -107,16 +115,23 @@ class RowCell(Drawing):
         else:
             self.metal1(x - half, y, x + half, HEIGHT)
 
-    def island(self, x0, x1, tie_width=300, tie_y=None):
+    def island(self, x0, x1, tie_width=300, tie_y=None, y=ISLAND_Y):
         """TVDD NWell island from x0 to x1 with its N+ tie at the left end.
 
-        Returns the tie's contact (x, y). The cell must have no VDD well, because
-        a VDD well above the island would sit closer than NW.b1 allows. tie_y gives
-        the tie diffusion's y range when it must not fill the island's height.
+        Returns the tie's contact (x, y). The cell must have no VDD well down to the
+        PMOS band, because that well would sit closer to the island than NW.b1 allows;
+        the VDD band above stays. y gives the island's y range, which must keep NW.f
+        from the substrate ties and NW.b1 from the band. tie_y gives the tie
+        diffusion's y range when it must not fill the island's height.
         """
         if x0 < ISLAND_SIDE or x1 > self.width - ISLAND_SIDE:
             raise ValueError(f"{self.cell.name}: an island must stay {ISLAND_SIDE} nm inside both cell sides")
-        low, high = ISLAND_Y
+        low, high = y
+        if low < ISLAND_Y[0]:
+            raise ValueError(f"{self.cell.name}: an island from y {low} nm comes within NW.f of the substrate ties")
+        if high > VDD_BAND[0] - nm(rule("NW.b1")):
+            raise ValueError(f"{self.cell.name}: an island up to y {high} nm comes within NW.b1 of the VDD band "
+                             f"from y {VDD_BAND[0]} nm")
         self.rect("NWell.drawing", x0, low, x1, high)
         tie = tie_y or (low + ISLAND_TIE_IN + 70, high - ISLAND_TIE_IN - 70)
         if tie[0] < low + ISLAND_TIE_IN or tie[1] > high - ISLAND_TIE_IN:

@@ -6,7 +6,7 @@ import pytest
 
 from lumora import library
 from lumora.layers import layer
-from lumora.template import HEIGHT, METAL2_INSET, SITE
+from lumora.template import HEIGHT, ISLAND_SIDE, METAL2_INSET, SITE, VDD_BAND, RowCell
 
 UM = 1000
 
@@ -27,6 +27,18 @@ def devices(name):
             count = re.search(r"\bm=(\d+)\b", line).group(1)
             found[fields[0][1:]] = (fields[5], round(float(width)), int(count))
     return found, ports
+
+
+def merged(cell, name, low=-1.0, high=5.0):
+    """Bounding boxes in um of the merged shapes of one layer, clipped to y from low to high."""
+    number, datatype = layer(name)
+    drawn = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
+    window = gdstk.rectangle((-10, low), (100, high))
+    boxes = []
+    for polygon in gdstk.boolean(gdstk.boolean(drawn, [], "or"), window, "and"):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        boxes.append(tuple(round(value, 3) for value in (x0, y0, x1, y1)))
+    return sorted(boxes)
 
 
 def shapes(cell, name):
@@ -90,16 +102,21 @@ def test_row_template(name):
     assert round(width * UM) % SITE == 0
     rails = sorted(box for box in shapes(cell, "Metal1.pin") if box[1][0] - box[0][0] == pytest.approx(width))
     assert [(round(b[0][1], 3), round(b[1][1], 3)) for b in rails] == [(-0.22, 0.22), (3.56, 4.0)]
-    wells = [(round(w[0][0], 3), round(w[0][1], 3), round(w[1][0], 3), round(w[1][1], 3))
-             for w in shapes(cell, "NWell.drawing")]
+    wells = merged(cell, "NWell.drawing")
+    band = (-0.24, 3.39, round(width + 0.24, 3), 4.17)
+    # every cell draws the VDD band and its well-tie strip from edge to edge
+    assert merged(cell, "Activ.drawing", low=3.6) == [(0.0, 3.63, width, 3.93)]
     if name == "LUHDR_X4":
-        assert wells == [(2.1, 0.39, round(width - 2.1, 3), 1.59)]
+        assert sorted(wells) == [band, (2.1, 0.39, round(width - 2.1, 3), 1.59)]
     elif name in ISLAND_CELLS:
-        # a VDD well from the left side, then the island NW.b1 beyond it and 2.10 um inside the right side
-        vdd, island = sorted(wells, key=lambda well: well[1], reverse=True)
-        assert vdd[0] == -0.24 and (vdd[1], vdd[3]) == (1.75, 4.17)
-        assert (island[1], island[3]) == (0.39, 1.59)
-        assert island[0] >= vdd[2] + 1.8 - 1e-9 and island[2] <= width - 2.1 + 1e-9
+        # a VDD well down to y 1.75 from the left side, then the island NW.b1 beyond
+        # it and 2.10 um inside the right side, under the band
+        island = merged(cell, "NWell.drawing", high=1.7)
+        assert len(island) == 1 and (island[0][1], island[0][3]) == (0.39, 1.59)
+        vdd = merged(cell, "NWell.drawing", low=1.7, high=3.39)
+        assert len(vdd) == 1 and vdd[0][:2] == (-0.24, 1.75)
+        assert island[0][0] >= vdd[0][2] + 1.8 - 1e-9 and island[0][2] <= width - 2.1 + 1e-9
+        assert [well for well in wells if well[3] == 4.17] == [(-0.24, 1.75, band[2], 4.17)]
     else:
         assert wells == [(-0.24, 1.75, round(width + 0.24, 3), 4.17)]
 
@@ -201,3 +218,17 @@ def test_deck_port_check_sees_swapped_supplies():
     definitions, instances = deck_ports(text, "LUSHRCC_X1")
     assert definitions == [["A", "Y", "VDDL", "VDD", "VSS"]] and instances == [["a", "y", "vddl", "vdd", "0"]]
     assert definitions[0] != devices("LUSHRCC_X1")[1]
+
+
+@pytest.mark.parametrize("low, high, refused", [
+    (390, 1590, ""), (390, 1595, "NW.b1 of the VDD band"), (385, 1590, "NW.f of the substrate ties"),
+])
+def test_island_keeps_its_limits_to_the_band_and_the_ties(low, high, refused):
+    """The island's legal zone is y 0.39 to 1.59 um: NW.f above the 0.15 um tie, NW.b1 under the band at 3.39 um."""
+    cell = RowCell("ISLAND_TRY", 12, vdd_well=False)
+    if refused:
+        with pytest.raises(ValueError, match=refused):
+            cell.island(ISLAND_SIDE, 12 * SITE - ISLAND_SIDE, y=(low, high))
+    else:
+        cell.island(ISLAND_SIDE, 12 * SITE - ISLAND_SIDE, y=(low, high))
+        assert (VDD_BAND[0] - high) / UM == pytest.approx(1.80)

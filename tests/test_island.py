@@ -493,3 +493,44 @@ def test_missing_or_garbled_layout_raises(tmp_path):
         supply_clashes(garbled)
     with pytest.raises(GridError):
         supply_clashes(pin_pair(tmp_path / "pins.gds", 210), second="VDD")
+
+
+# Least distance from an island to a VDD well
+
+def wells_around(path, left_gap, right_gap):
+    """An island cell with a well left_gap nm to its left and another right_gap nm to its right."""
+    library_ = gdstk.Library(unit=1e-6, precision=1e-9)
+    number, datatype = layer("NWell.drawing")
+    island = library_.new_cell("ISLAND")
+    island.add(gdstk.rectangle((0, 0.39), (2, 1.59), layer=number, datatype=datatype))
+    other = library_.new_cell("OTHER")
+    other.add(gdstk.rectangle((0, 0.39), (1, 1.59), layer=number, datatype=datatype))
+    top = library_.new_cell("TOP")
+    top.add(gdstk.Reference(island, (0, 0)))
+    top.add(gdstk.Reference(other, (-1 - left_gap / NM, 0)))
+    top.add(gdstk.Reference(other, (2 + right_gap / NM, 0)))
+    library_.write_gds(path)
+    return path
+
+
+@pytest.mark.parametrize("left, right", [(1900, 2200), (2200, 1900)])
+def test_least_distance_takes_the_nearer_well_on_either_side(tmp_path, left, right):
+    found = islands.least_distances(wells_around(tmp_path / "wells.gds", left, right), "TOP", ["ISLAND"])
+    distance, box = found["ISLAND"]
+    assert distance == pytest.approx(1.9, abs=1e-6)
+    assert (box.left < 0) == (left < right)
+
+
+def test_least_distance_of_a_touching_well_is_zero(tmp_path):
+    found = islands.least_distances(wells_around(tmp_path / "wells.gds", 0, 2200), "TOP", ["ISLAND"])
+    assert found["ISLAND"][0] == 0.0
+
+
+def test_least_distance_without_a_well_in_reach_or_an_instance_raises(tmp_path):
+    path = wells_around(tmp_path / "wells.gds", 1900, 2200)
+    with pytest.raises(islands.IslandError, match="no well within"):
+        islands.least_distances(path, "TOP", ["ISLAND"], reach=1.5)
+    with pytest.raises(islands.IslandError, match="no instance of nokit_island"):
+        islands.least_distances(path, "TOP", ["ISLAND", "nokit_island"])
+    with pytest.raises(islands.IslandError):
+        islands.least_distances(tmp_path / "none.gds", "TOP", ["ISLAND"])
