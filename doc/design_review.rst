@@ -5,9 +5,11 @@ This table holds the failing cases found in the architecture of the library and
 the wake-up block, with the fix each one got and the test or run that covers it.
 Cases 1 to 11 come from the design review, and cases 12 to 15 from a second
 reading of the architecture, in which nothing was simulated, so their severities
-are our own estimate. Case 18 comes from a review of the changed architecture. Case 21 came from a place-and-route try of a 191-instance
-block with ten of each first-wave cell, routed by OpenROAD on the kit platform's
-power grid. Where a part is not built yet, the cover column says open
+are our own estimate. Case 18 comes from a review of the changed architecture, and
+case 21 from the stacking probe of the shared design review. Case P1 is our own:
+it came from a place-and-route try of a 191-instance block with ten of each
+first-wave cell, routed by OpenROAD on the kit platform's power grid, and its
+number keeps it apart from the shared review's. Where a part is not built yet, the cover column says open
 and names what will cover it. Bench figures in the cover column are those of
 views/bench/values.csv, whose first line names the sign-off run that made them.
 
@@ -87,7 +89,7 @@ views/bench/values.csv, whose first line names the sign-off run that made them.
        sees one shape, and only the routed LVS fails, for some placements.
      - medium
      - Every second-supply Metal2 pin stops short of the top and bottom edges,
-       at first by 0.105 um. Case 21 showed that this was not enough, and the
+       at first by 0.105 um. Case P1 showed that this was not enough, and the
        inset is now 0.355 um for every Metal2 shape of a cell, drawn in the row
        template (lumora/template.py).
      - tests/test_island.py stacks LUSHRCC_X1 over a flipped LUHDR_X4 with
@@ -227,6 +229,38 @@ views/bench/values.csv, whose first line names the sign-off run that made them.
        0 and a saved 1 still come back with RESTORE rising 20.31 ns (tt) and
        20.53 ns (ss) before RESET_B, so one tick leaves a wide margin.
    * - 21
+     - LUHDR_X4 drew no VDD-edge well band or well-tie strip, and LURDFF_X1
+       ended both at x 15.455 and 15.215 um, short of its island. Every kit
+       cell and our other cells draw both from edge to edge, so across a shared
+       VDD rail the two rows' bands and strips merge at any offset, and an end
+       that falls just short of an edge in the row across leaves a gap under
+       the rule. The shared review counts NW.b gaps of 0.145 to 0.48 um (NW.b
+       0.62 um) at 32 of 3,520 stacked placements and Act.b gaps of 0.145 um
+       (Act.b 0.21 um) at 12. The kit's DRC flags each; signoff's abutment
+       array, which stacks a cell over itself and a sample of the others at
+       one offset, does not place them so.
+     - high
+     - Every cell draws the band (y 3.39 to 4.17 um, 0.24 um past each side)
+       and the strip (y 3.63 to 3.93 um, contacted to the rail) from edge to
+       edge, island cells included; the row template draws them before any
+       device. The band's edges are NW.e around the strip, and the island's
+       top is NW.b1 under the band, so an island ends 1.80 um below it. The
+       template refuses an island that comes within NW.b1 of the band or NW.f
+       of the substrate ties. Areas are unchanged.
+     - tests/test_stacked_rows.py stacks every ordered pair of our cells with
+       an island cell in it, each cell both ways round, at every site offset
+       at which they overlap and two sites beyond, across a shared VDD rail
+       and across a shared VSS rail with the TVDD pins strapped, kit
+       neighbours (o21ai_1, nor2b_1, dlhq_1, slgcp_1) beside every cell. An
+       arrangement and its reflections in x and in the rail are kept once, so
+       1,782 meetings stand for the 6,400; lumora.stacking packs them into two
+       stacks of 38 rows and the kit's DRC runs on both. The planted faults
+       ``header_band_removed`` and ``flop_strip_short`` fail it with NW.b and
+       Act.b. The test writes the least distance from an island to a VDD well
+       in the stacks to build/stackedrows/margins.txt; its run on this change
+       gave 1.800 um for both island cells, NW.b1 with no margin, as the hand
+       figure 3.39 - 1.59 um gives. The same run took 118 s pinned to 2 cores.
+   * - P1
      - Where a power stripe crosses a row, pdngen drops a via stack on the rail
        whose Metal2 pad is 0.29 um tall and centred on the rail, so it reaches
        0.145 um into the row. A second-supply pin that stops 0.105 um inside

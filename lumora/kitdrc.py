@@ -94,6 +94,24 @@ def run(gds, top, run_dir, log, timeout=TIMEOUT):
     return finish(start(gds, top, run_dir, log), timeout)
 
 
+def markers_side_by_side(layouts, timeout=TIMEOUT):
+    """[markers] of each (gds, top), the runs started together, one core each, beside their layouts.
+
+    A run that fails stops the others.
+    """
+    runs = []
+    try:
+        for gds, top in layouts:
+            folder, stem = Path(gds).parent, Path(gds).stem
+            runs.append(start(gds, top, folder / f"{stem}_drc", folder / f"{stem}_drc.log"))
+        return [read_markers(finish(job, timeout)) for job in runs]
+    finally:
+        for job in runs:
+            if job.process.poll() is None:
+                job.process.kill()
+                job.process.wait()
+
+
 # Reading a report
 
 def category_names(categories, prefix=""):

@@ -236,15 +236,8 @@ def drc(sources, widths):
     """Both layouts and their DRC runs, side by side on two cores."""
     clean, clean_areas = clean_layout(sources, widths)
     failing, failing_areas = failing_layout(sources, widths)
-    runs = [kitdrc.start(path, top, path.parent / f"{path.stem}_drc", path.parent / f"{path.stem}_drc.log")
-            for path, top in ((clean, "islandtest_clean"), (failing, "islandtest_failing"))]
-    try:
-        results = [read_markers(kitdrc.finish(run, DRC_TIMEOUT)) for run in runs]
-    finally:
-        for run in runs:
-            if run.process.poll() is None:
-                run.process.kill()
-                run.process.wait()
+    results = kitdrc.markers_side_by_side([(clean, "islandtest_clean"), (failing, "islandtest_failing")],
+                                          DRC_TIMEOUT)
     return {"clean": (clean, by_area(results[0], clean_areas)),
             "failing": (failing, by_area(results[1], failing_areas))}
 
@@ -299,19 +292,25 @@ def test_own_clearance_passes_the_abutted_rows(drc):
     assert islands.clearances(path, "islandtest_clean", ISLAND_CELLS) == []
 
 
-def well_pair(path, gap, other_is_island):
-    """An island cell and another well gap nm to its right, as a two-cell layout."""
+def island_layout(path, others, other_well=((0, 0), (1, 1.2))):
+    """An island cell at the origin and (cell, x, y) references beside it, as a layout."""
     library_ = gdstk.Library(unit=1e-6, precision=1e-9)
     number, datatype = layer("NWell.drawing")
     island = library_.new_cell("ISLAND")
     island.add(gdstk.rectangle((0, 0.39), (2, 1.59), layer=number, datatype=datatype))
     other = library_.new_cell("OTHER")
-    other.add(gdstk.rectangle((0, 0), (1, 1.2), layer=number, datatype=datatype))
+    other.add(gdstk.rectangle(*other_well, layer=number, datatype=datatype))
     top = library_.new_cell("TOP")
     top.add(gdstk.Reference(island, (0, 0)))
-    top.add(gdstk.Reference(island if other_is_island else other, (2 + gap / NM, 0.5)))
+    for name, x, y in others:
+        top.add(gdstk.Reference(island if name == "ISLAND" else other, (x, y)))
     library_.write_gds(path)
     return path
+
+
+def well_pair(path, gap, other_is_island):
+    """An island cell and another well gap nm to its right, as a two-cell layout."""
+    return island_layout(path, [("ISLAND" if other_is_island else "OTHER", 2 + gap / NM, 0.5)])
 
 
 @pytest.mark.parametrize("gap, other_is_island, expected", [
@@ -499,18 +498,8 @@ def test_missing_or_garbled_layout_raises(tmp_path):
 
 def wells_around(path, left_gap, right_gap):
     """An island cell with a well left_gap nm to its left and another right_gap nm to its right."""
-    library_ = gdstk.Library(unit=1e-6, precision=1e-9)
-    number, datatype = layer("NWell.drawing")
-    island = library_.new_cell("ISLAND")
-    island.add(gdstk.rectangle((0, 0.39), (2, 1.59), layer=number, datatype=datatype))
-    other = library_.new_cell("OTHER")
-    other.add(gdstk.rectangle((0, 0.39), (1, 1.59), layer=number, datatype=datatype))
-    top = library_.new_cell("TOP")
-    top.add(gdstk.Reference(island, (0, 0)))
-    top.add(gdstk.Reference(other, (-1 - left_gap / NM, 0)))
-    top.add(gdstk.Reference(other, (2 + right_gap / NM, 0)))
-    library_.write_gds(path)
-    return path
+    return island_layout(path, [("OTHER", -1 - left_gap / NM, 0), ("OTHER", 2 + right_gap / NM, 0)],
+                         other_well=((0, 0.39), (1, 1.59)))
 
 
 @pytest.mark.parametrize("left, right", [(1900, 2200), (2200, 1900)])

@@ -66,3 +66,8 @@ def test_garbled_or_missing_report_raises(tmp_path):
     garbled.write_text("<report-database><categories>")
     with pytest.raises(DrcError):
         read_markers(garbled)
+
+
+def test_runs_side_by_side_raise_for_a_missing_layout(tmp_path):
+    with pytest.raises(DrcError):
+        kitdrc.markers_side_by_side([(tmp_path / "absent.gds", "absent"), (tmp_path / "other.gds", "other")])

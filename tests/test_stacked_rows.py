@@ -1,9 +1,13 @@
 """Our cells stacked across shared VDD and VSS rails at every site offset, through the kit's DRC.
 
-lumora.stacking packs every needed meeting of two cells across a rail into the rows
-of two stacks, each cell with kit neighbours on both sides. The stacks are laid
-out here, TVDD pins strapped over every shared VSS rail, and the kit's DRC runs on
-both at once, one core each.
+Every ordered pair of our cells with an island cell in it meets across a shared
+VDD rail and across a shared VSS rail, each cell both ways round, at every site
+offset at which they overlap and two sites beyond. lumora.stacking keeps an
+arrangement and its reflections in x and in the rail once, since the kit's deck
+judges them alike, and packs what is left into the rows of two stacks, each of
+our cells with kit neighbours on both sides. The stacks are laid out here, TVDD
+pins strapped along every shared VSS rail, and the kit's DRC runs on both at
+once, one core each; no marker may come back (density is not run).
 """
 
 import os
@@ -14,7 +18,6 @@ import pytest
 
 from lumora import islands, kitdrc, library, stacking
 from lumora.assembly import Placement, boundary, load, place
-from lumora.kitdrc import read_markers
 from lumora.layers import layer
 from lumora.rules import rule
 from lumora.template import HEIGHT, ISLAND_Y, METAL2_INSET, SITE, VDD_BAND
@@ -128,15 +131,7 @@ def drc(stacks, sites, sources):
         top = f"stackedrows_{number}"
         path = place(RUN_FOLDER / f"{top}.gds", top, placements(rows), sources, shapes=straps(rows, sites, pins))
         layouts.append((path, top, rows))
-    runs = [kitdrc.start(path, top, path.parent / f"{top}_drc", path.parent / f"{top}_drc.log")
-            for path, top, _ in layouts]
-    try:
-        markers = [read_markers(kitdrc.finish(run, DRC_TIMEOUT)) for run in runs]
-    finally:
-        for run in runs:
-            if run.process.poll() is None:
-                run.process.kill()
-                run.process.wait()
+    markers = kitdrc.markers_side_by_side([(path, top) for path, top, _ in layouts], DRC_TIMEOUT)
     return [(path, top, rows, found) for (path, top, rows), found in zip(layouts, markers)]
 
 

@@ -150,6 +150,7 @@ placed and routed yet.
 | lumora/bench.py, lumora/headerbench.py | bench command lines for signoff; the header_x4 bench of LUHDR_X4 |
 | lumora/kitcheck.py | our characteriser's delays on sg13g2_inv_1 and sg13g2_and2_1 against the kit's Liberty |
 | lumora/assembly.py, lumora/islands.py | cells placed together for layout tests; well clearance around TVDD islands |
+| lumora/stacking.py | our cells across shared rails at every site offset, packed into few rows for the stacked-row DRC test |
 | lumora/gridpads.py | the power grid's Metal2 pads on the rails, read from pdngen, and their clearance to a cell's Metal2 |
 | lumora/blocknet.py, lumora/headercount.py | the wake-up block's netlist checks and its header count |
 | block/ | the wake-up block's RTL, testbench, synthesis script, AON_L's don't-use list, planned floorplan and timing script |
