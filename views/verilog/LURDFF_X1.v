@@ -78,18 +78,18 @@ module LURDFF_X1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         // Q from CLK: cell_rise and cell_fall at 0.1 ns slew and 0.005 pF load (index_1[1], index_2[1])
-        (posedge CLK => (Q +: D)) = (0.296174, 0.326244);
+        (posedge CLK => (Q +: D)) = (0.296183, 0.326257);
         // Q from RESET_B: cell_fall at 0.1 ns slew and 0.005 pF load (index_1[1], index_2[1])
-        (negedge RESET_B => (Q : 0)) = 0.415777;
+        (negedge RESET_B => (Q : 0)) = 0.415731;
         // Q_N from CLK: cell_rise and cell_fall at 0.1 ns slew and 0.005 pF load (index_1[1], index_2[1])
-        (posedge CLK => (Q_N -: D)) = (0.49585, 0.495706);
+        (posedge CLK => (Q_N -: D)) = (0.495849, 0.495707);
         // Q_N from RESET_B: cell_rise at 0.1 ns slew and 0.005 pF load (index_1[1], index_2[1])
-        (negedge RESET_B => (Q_N : 1)) = 0.61025;
+        (negedge RESET_B => (Q_N : 1)) = 0.610275;
         // D setup_rising to CLK: rise_constraint and fall_constraint at 0.3 ns related and 0.3 ns constrained slew (index_1[1], index_2[1])
-        $setup(posedge D, posedge CLK, 0.267188);
-        $setup(negedge D, posedge CLK, 0.1125);
+        $setup(posedge D, posedge CLK, 0.260156);
+        $setup(negedge D, posedge CLK, 0.119531);
         // D hold_rising to CLK: rise_constraint and fall_constraint at 0.3 ns related and 0.3 ns constrained slew (index_1[1], index_2[1])
-        $hold(posedge CLK, posedge D, 0.330469);
+        $hold(posedge CLK, posedge D, 0.3375);
         $hold(posedge CLK, negedge D, 0.309375);
         // CLK pulse widths: min_pulse_width_high and min_pulse_width_low
         $width(posedge CLK, 0.415039);
