@@ -6,10 +6,11 @@ the wake-up block, with the fix each one got and the test or run that covers it.
 Cases 1 to 11 come from the design review, and cases 12 to 15 from a second
 reading of the architecture, in which nothing was simulated, so their severities
 are our own estimate. Case 18 comes from a review of the changed architecture, and
-case 21 from the stacking probe of the shared design review. Case P1 is our own:
+case 21 from the stacking probe in "Design review of the architecture", section
+"Probes after the first landings and a review of the changed plan". Case P1 is our own:
 it came from a place-and-route try of a 191-instance block with ten of each
 first-wave cell, routed by OpenROAD on the kit platform's power grid, and its
-number keeps it apart from the shared review's. Where a part is not built yet, the cover column says open
+number keeps it apart from that review's. Where a part is not built yet, the cover column says open
 and names what will cover it. Bench figures in the cover column are those of
 views/bench/values.csv, whose first line names the sign-off run that made them.
 
@@ -234,7 +235,7 @@ views/bench/values.csv, whose first line names the sign-off run that made them.
        cell and our other cells draw both from edge to edge, so across a shared
        VDD rail the two rows' bands and strips merge at any offset, and an end
        that falls just short of an edge in the row across leaves a gap under
-       the rule. The shared review counts NW.b gaps of 0.145 to 0.48 um (NW.b
+       the rule. The review counts NW.b gaps of 0.145 to 0.48 um (NW.b
        0.62 um) at 32 of 3,520 stacked placements and Act.b gaps of 0.145 um
        (Act.b 0.21 um) at 12. The kit's DRC flags each; signoff's abutment
        array, which stacks a cell over itself and a sample of the others at
@@ -259,7 +260,7 @@ views/bench/values.csv, whose first line names the sign-off run that made them.
        Act.b. The test writes the least distance from an island to a VDD well
        in the stacks to build/stackedrows/margins.txt; its run on this change
        gave 1.800 um for both island cells, NW.b1 with no margin, as the hand
-       figure 3.39 - 1.59 um gives. The same run took 118 s pinned to 2 cores.
+       figure 3.39 - 1.59 um gives. Its run at 51281fa took 106 s pinned to 2 cores.
    * - P1
      - Where a power stripe crosses a row, pdngen drops a via stack on the rail
        whose Metal2 pad is 0.29 um tall and centred on the rail, so it reaches
