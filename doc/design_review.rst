@@ -260,7 +260,7 @@ views/bench/values.csv, whose first line names the sign-off run that made them.
        Act.b. The test writes the least distance from an island to a VDD well
        in the stacks to build/stackedrows/margins.txt; its run on this change
        gave 1.800 um for both island cells, NW.b1 with no margin, as the hand
-       figure 3.39 - 1.59 um gives. Its run at 51281fa took 106 s pinned to 2 cores.
+       figure 3.39 - 1.59 um gives. Its run at f3eaf0a took 106 s pinned to 2 cores.
    * - P1
      - Where a power stripe crosses a row, pdngen drops a via stack on the rail
        whose Metal2 pad is 0.29 um tall and centred on the rail, so it reaches
