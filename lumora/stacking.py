@@ -86,11 +86,11 @@ def rail_between(row):
 
 
 def meetings_of(item, lower_row, rail, sites, cells):
-    """Canonical meetings of one upper item with the cells of the row below it."""
+    """Canonical meetings of one upper item with the cells of the row below it, which lie in order of x."""
     if item.cell not in cells:
         return set()
     found = set()
-    # the row's items lie in order of x, so only those from the widest cell's reach to the left count
+    # only cells that start within the widest cell's reach to the left can meet the item
     widest = max(sites[name] for name in cells)
     first = bisect.bisect_left(lower_row, item.x - widest - BEYOND, key=lambda below: below.x)
     last = bisect.bisect_right(lower_row, item.x + sites[item.cell] + BEYOND, key=lambda below: below.x)
@@ -182,6 +182,7 @@ def wanted(need, cells):
 
 
 def missing(need, shown=4):
+    """The first few missing meetings as text."""
     first = sorted(need, key=lambda m: (m.rail, m.lower, m.lower_mirror, m.upper, m.upper_mirror, m.offset))[:shown]
     listed = "; ".join(f"{m.upper}{' mirrored' if m.upper_mirror else ''} over {m.lower}"
                        f"{' mirrored' if m.lower_mirror else ''} at {m.offset} sites across {m.rail}" for m in first)
