@@ -18,13 +18,17 @@ class NetlistError(Exception):
 
 
 def read_netlist(path):
+    """The modules of a Yosys write_json netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"there is no netlist {path}")
     try:
-        netlist = json.loads(Path(path).read_text())
-        modules = netlist["modules"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise NetlistError(f"{path}: not a Yosys JSON netlist ({error})") from error
-    if not isinstance(modules, dict):
-        raise NetlistError(f"{path}: modules is not a table")
+        netlist = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path} is not valid JSON: {error}") from error
+    modules = netlist.get("modules") if isinstance(netlist, dict) else None
+    if not isinstance(modules, dict) or not modules:
+        raise NetlistError(f"{path} has no modules, so it is not a Yosys write_json netlist")
     return modules
 
 
@@ -56,8 +60,13 @@ def module(modules, name):
     return found
 
 
+def flag(entry, key):
+    """Whether an attribute of a module, which Yosys writes as a bit string, is set."""
+    return str(entry.get("attributes", {}).get(key, "0")).strip("0") != ""
+
+
 def blackbox(entry):
-    return str(entry.get("attributes", {}).get("blackbox", "0")).strip("0") != ""
+    return flag(entry, "blackbox")
 
 
 def kit_cells(modules, library_cells):

@@ -1,7 +1,6 @@
 """Header count of the wake-up block's switched domain from its worst VVDD current at ss, and each region's use."""
 
 import argparse
-import json
 import math
 import os
 import sys
@@ -12,6 +11,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParser
 
+from lumora import blocknet
 from lumora.energyreport import interpolate
 from lumora.liberty import LibertyError, array, plain
 
@@ -333,11 +333,6 @@ def load_cells(names, kit_path, our_path):
 
 # Netlist
 
-def flag(attributes, key):
-    value = str(attributes.get(key, "0"))
-    return int(value, 2) != 0 if value and set(value) <= {"0", "1"} else value not in ("", "0")
-
-
 class Nets:
     """Nets of the flattened design, joined wherever a port ties two of them together."""
 
@@ -356,25 +351,19 @@ class Nets:
 
 
 def read_netlist(path):
-    path = Path(path)
-    if not path.is_file():
-        raise HeaderCountError(f"there is no netlist {path}")
+    """The modules of the block's Yosys netlist, read as the netlist checks read it."""
     try:
-        design = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as problem:
-        raise HeaderCountError(f"{path} is not valid JSON: {problem}") from problem
-    if not isinstance(design, dict) or not isinstance(design.get("modules"), dict) or not design["modules"]:
-        raise HeaderCountError(f"{path} has no modules, so it is not a Yosys write_json netlist")
-    return design
+        return blocknet.read_netlist(path)
+    except blocknet.NetlistError as problem:
+        raise HeaderCountError(str(problem)) from problem
 
 
-def flatten(design, regions):
+def flatten(modules, regions):
     """Leaf cells of the design with their region and nets, and the nets of the top module's ports."""
-    modules = design["modules"]
     for name, module in modules.items():
         if not isinstance(module, dict) or not isinstance(module.get("attributes", {}), dict):
             raise HeaderCountError(f"module {name} is not a Yosys module")
-    tops = [name for name, module in modules.items() if flag(module.get("attributes", {}), "top")]
+    tops = [name for name, module in modules.items() if blocknet.flag(module, "top")]
     if len(tops) != 1:
         raise HeaderCountError(f"the netlist has {len(tops)} top modules, not one")
 
@@ -384,7 +373,7 @@ def flatten(design, regions):
 
     def hierarchical(kind):
         module = modules.get(kind)
-        return module is not None and not flag(module.get("attributes", {}), "blackbox")
+        return module is not None and not blocknet.blackbox(module)
 
     def ports(module, name):
         found = module.get("ports", {})

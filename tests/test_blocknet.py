@@ -205,3 +205,22 @@ def test_the_command_line_fails_on_a_bad_netlist(tmp_path, netlist, capsys):
     assert blocknet.main([str(path), "--dont-use", str(CASE / "aon_l.dont_use"),
                           "--cells", str(CASE / "cells.toml")]) == 1
     assert "FAIL" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "there is no netlist"), ('{"modules": ', "is not valid JSON"), ("[]", "has no modules"),
+    ('{"modules": {}}', "has no modules"), ('{"modules": []}', "has no modules"),
+])
+def test_missing_or_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "netlist.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(NetlistError, match=message):
+        blocknet.read_netlist(path)
+
+
+@pytest.mark.parametrize("value, expected", [("00000000000000000000000000000001", True), ("1", True),
+                                             ("00000000000000000000000000000000", False), ("", False)])
+def test_attribute_flags_read_as_bit_strings(value, expected):
+    assert blocknet.flag({"attributes": {"top": value}}, "top") is expected
+    assert blocknet.flag({}, "top") is False
